@@ -1,0 +1,46 @@
+PYTHON ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
+CONFIG := signoff/gorlet.toml
+
+RTL := rtl/lc_ctrl.sv
+BUILD := build
+
+.PHONY: all rtl stimulus logic reset test main signoff clean
+
+all: rtl stimulus
+
+rtl: $(BUILD)/rtl/lc_ctrl_cosim.vvp $(BUILD)/rtl/tb_lc_ctrl.vvp $(BUILD)/rtl/tb_reset.vvp
+
+$(BUILD)/rtl/lc_ctrl_cosim.vvp: benches/logic/lc_ctrl_cosim.sv $(RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
+$(BUILD)/rtl/tb_%.vvp: benches/logic/tb_%.sv $(RTL)
+	mkdir -p $(@D)
+	$(IVERILOG) -g2012 -o $@ $^
+
+stimulus: tests/cases/ecg_segment.sp
+
+tests/cases/ecg_segment.sp: tests/cases/ecg_segment.py
+	$(PYTHON) $< > $@
+
+# self-checking logic bench and reset test, each prints its figure
+logic: $(BUILD)/rtl/tb_lc_ctrl.vvp
+	$(VVP) -n $<
+
+reset: $(BUILD)/rtl/tb_reset.vvp
+	$(VVP) -n $<
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+# the whole chain on the steep ECG segment at the typical corner
+main: all
+	signoff sim $(CONFIG) main --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf $(BUILD)

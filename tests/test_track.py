@@ -1,0 +1,118 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import track  # noqa: E402
+
+VDD = 1.2
+LSB = 0.015
+L0 = 0.36
+
+
+def level(k):
+    return L0 + k * LSB
+
+
+def record(va, requests, dt=1e-6):
+    """A record of len(va) samples; requests maps a sample index to the DIR level at that REQ."""
+    n = len(va)
+    req = [0.0] * n
+    dir_ = [0.0] * n
+    state = 0.0
+    for i in range(n):
+        if i in requests:
+            state = VDD if requests[i] else 0.0
+            for j in range(i, min(n, i + 3)):
+                req[j] = VDD
+        dir_[i] = state
+    time = [i * dt for i in range(n)]
+    columns = {"va": va, "l0": [L0] * n, "l31": [level(31)] * n, "req": req, "dir": dir_}
+    return time, columns
+
+
+def write(path, time, columns):
+    with open(path, "w") as handle:
+        for i, t in enumerate(time):
+            handle.write(" ".join(f"{t:.9e} {columns[name][i]:.9e}" for name in track.NAMES) + "\n")
+
+
+def test_known_error_and_lsb():
+    va = [level(16) + 1.5 * LSB] * 20 + [level(17) + 0.25 * LSB] * 20
+    time, columns = record(va, {20: True})
+    result = track.track(time, columns, VDD, 0.0, 39e-6)
+    assert result["track_err_lsb"] == pytest.approx(1.5, abs=1e-9)
+    assert result["lsb_mv"] == pytest.approx(15.0, abs=1e-9)
+    assert (result["ups"], result["downs"]) == (1, 0)
+
+
+def test_direction_sign_matters():
+    va = [level(17)] * 40
+    time, columns = record(va, {10: False})
+    result = track.track(time, columns, VDD, 0.0, 39e-6)
+    assert result["track_err_lsb"] == pytest.approx(2.0, abs=1e-9)
+
+
+def test_worst_taken_early_or_late():
+    early = [level(16) + 3 * LSB] + [level(16)] * 39
+    late = [level(16)] * 39 + [level(16) - 2.5 * LSB]
+    for va, expected in ((early, 3.0), (late, 2.5)):
+        time, columns = record(va, {})
+        assert track.track(time, columns, VDD, 0.0, 39e-6)["track_err_lsb"] == pytest.approx(expected)
+
+
+def test_crossings_are_the_lesser_way_in_both_orders():
+    va = [level(16)] * 100
+    ups_first = {10: True, 20: True, 30: True, 40: False, 50: False}
+    downs_first = {10: False, 20: False, 30: False, 40: True, 50: True}
+    for requests in (ups_first, downs_first):
+        time, columns = record(va, requests)
+        assert track.track(time, columns, VDD, 0.0, 99e-6)["crossings"] == 2
+
+
+def test_requests_outside_the_window_move_the_pointer_but_are_not_counted():
+    va = [level(17)] * 40
+    time, columns = record(va, {5: True})
+    result = track.track(time, columns, VDD, 10e-6, 39e-6)
+    assert result["track_err_lsb"] == pytest.approx(0.0, abs=1e-9)
+    assert result["ups"] == 0
+
+
+def test_round_trip_through_a_file(tmp_path):
+    va = [level(16) + 0.5 * LSB] * 10
+    time, columns = record(va, {})
+    path = tmp_path / "main.dat"
+    write(path, time, columns)
+    read_time, read_columns = track.read_record(str(path))
+    assert read_time == pytest.approx(time)
+    assert read_columns["va"] == pytest.approx(va)
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n", "0 0.6 0 0.36 0 0.825 0 0 0 x\n"])
+def test_garbled_record_fails(tmp_path, text):
+    path = tmp_path / "main.dat"
+    path.write_text(text)
+    with pytest.raises(track.RecordError):
+        track.read_record(str(path))
+
+
+def test_missing_record_fails(tmp_path):
+    with pytest.raises(track.RecordError):
+        track.read_record(str(tmp_path / "absent.dat"))
+
+
+def test_window_outside_the_record_fails():
+    time, columns = record([level(16)] * 10, {})
+    with pytest.raises(track.RecordError):
+        track.track(time, columns, VDD, 0.0, 1.0)
+
+
+def test_command_exits_nonzero_without_a_record(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "track.py")
+    run = subprocess.run([sys.executable, script, "--start", "0", "--stop", "1e-3"],
+                         env=env, capture_output=True, text=True)
+    assert run.returncode != 0
+    assert "track_err_lsb" not in run.stdout
