@@ -5,7 +5,7 @@ import sys
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
-import track  # noqa: E402
+import events  # noqa: E402
 
 VDD = 1.2
 LSB = 0.015
@@ -36,13 +36,13 @@ def record(va, requests, dt=1e-6):
 def write(path, time, columns):
     with open(path, "w") as handle:
         for i, t in enumerate(time):
-            handle.write(" ".join(f"{t:.9e} {columns[name][i]:.9e}" for name in track.NAMES) + "\n")
+            handle.write(" ".join(f"{t:.9e} {columns[name][i]:.9e}" for name in events.NAMES) + "\n")
 
 
 def test_known_error_and_lsb():
     va = [level(16) + 1.5 * LSB] * 20 + [level(17) + 0.25 * LSB] * 20
     time, columns = record(va, {20: True})
-    result = track.track(time, columns, VDD, 0.0, 39e-6)
+    result = events.track(time, columns, VDD, 0.0, 39e-6)
     assert result["track_err_lsb"] == pytest.approx(1.5, abs=1e-9)
     assert result["lsb_mv"] == pytest.approx(15.0, abs=1e-9)
     assert (result["ups"], result["downs"]) == (1, 0)
@@ -51,7 +51,7 @@ def test_known_error_and_lsb():
 def test_direction_sign_matters():
     va = [level(17)] * 40
     time, columns = record(va, {10: False})
-    result = track.track(time, columns, VDD, 0.0, 39e-6)
+    result = events.track(time, columns, VDD, 0.0, 39e-6)
     assert result["track_err_lsb"] == pytest.approx(2.0, abs=1e-9)
 
 
@@ -60,7 +60,7 @@ def test_worst_taken_early_or_late():
     late = [level(16)] * 39 + [level(16) - 2.5 * LSB]
     for va, expected in ((early, 3.0), (late, 2.5)):
         time, columns = record(va, {})
-        assert track.track(time, columns, VDD, 0.0, 39e-6)["track_err_lsb"] == pytest.approx(expected)
+        assert events.track(time, columns, VDD, 0.0, 39e-6)["track_err_lsb"] == pytest.approx(expected)
 
 
 def test_crossings_are_the_lesser_way_in_both_orders():
@@ -69,13 +69,13 @@ def test_crossings_are_the_lesser_way_in_both_orders():
     downs_first = {10: False, 20: False, 30: False, 40: True, 50: True}
     for requests in (ups_first, downs_first):
         time, columns = record(va, requests)
-        assert track.track(time, columns, VDD, 0.0, 99e-6)["crossings"] == 2
+        assert events.track(time, columns, VDD, 0.0, 99e-6)["crossings"] == 2
 
 
 def test_requests_outside_the_window_move_the_pointer_but_are_not_counted():
     va = [level(17)] * 40
     time, columns = record(va, {5: True})
-    result = track.track(time, columns, VDD, 10e-6, 39e-6)
+    result = events.track(time, columns, VDD, 10e-6, 39e-6)
     assert result["track_err_lsb"] == pytest.approx(0.0, abs=1e-9)
     assert result["ups"] == 0
 
@@ -85,7 +85,7 @@ def test_round_trip_through_a_file(tmp_path):
     time, columns = record(va, {})
     path = tmp_path / "main.dat"
     write(path, time, columns)
-    read_time, read_columns = track.read_record(str(path))
+    read_time, read_columns = events.read_record(str(path))
     assert read_time == pytest.approx(time)
     assert read_columns["va"] == pytest.approx(va)
 
@@ -94,25 +94,54 @@ def test_round_trip_through_a_file(tmp_path):
 def test_garbled_record_fails(tmp_path, text):
     path = tmp_path / "main.dat"
     path.write_text(text)
-    with pytest.raises(track.RecordError):
-        track.read_record(str(path))
+    with pytest.raises(events.RecordError):
+        events.read_record(str(path))
 
 
 def test_missing_record_fails(tmp_path):
-    with pytest.raises(track.RecordError):
-        track.read_record(str(tmp_path / "absent.dat"))
+    with pytest.raises(events.RecordError):
+        events.read_record(str(tmp_path / "absent.dat"))
 
 
 def test_window_outside_the_record_fails():
     time, columns = record([level(16)] * 10, {})
-    with pytest.raises(track.RecordError):
-        track.track(time, columns, VDD, 0.0, 1.0)
+    with pytest.raises(events.RecordError):
+        events.track(time, columns, VDD, 0.0, 1.0)
 
 
 def test_command_exits_nonzero_without_a_record(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.2")
-    script = os.path.join(os.path.dirname(__file__), "..", "benches", "track.py")
-    run = subprocess.run([sys.executable, script, "--start", "0", "--stop", "1e-3"],
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "events.py")
+    run = subprocess.run([sys.executable, script, "track", "--record", "main.dat",
+                          "--start", "0", "--stop", "1e-3"],
                          env=env, capture_output=True, text=True)
     assert run.returncode != 0
     assert "track_err_lsb" not in run.stdout
+
+
+def test_requests_counted_in_the_window_only():
+    time, columns = record([level(16)] * 100, {5: True, 30: False, 60: True, 95: True})
+    assert events.requests(time, columns, VDD, 10e-6, 90e-6)["false_req"] == 2
+    assert events.requests(time, columns, VDD, 0.0, 99e-6)["false_req"] == 4
+
+
+def test_requests_none_when_quiet():
+    time, columns = record([level(16)] * 50, {})
+    assert events.requests(time, columns, VDD, 0.0, 49e-6)["false_req"] == 0
+
+
+def test_requests_window_outside_the_record_fails():
+    time, columns = record([level(16)] * 10, {})
+    with pytest.raises(events.RecordError):
+        events.requests(time, columns, VDD, 0.0, 1.0)
+
+
+def test_command_requires_the_supply(tmp_path):
+    time, columns = record([level(16)] * 10, {})
+    write(tmp_path / "main.dat", time, columns)
+    env = {k: v for k, v in os.environ.items() if k != "SIGNOFF_VDD"}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    script = os.path.join(os.path.dirname(__file__), "..", "benches", "events.py")
+    run = subprocess.run([sys.executable, script, "track", "--record", "main.dat",
+                          "--start", "0", "--stop", "5e-6"], env=env, capture_output=True, text=True)
+    assert run.returncode != 0

@@ -1,16 +1,20 @@
 #!/usr/bin/env python3
-"""Tracking error and crossings of the whole chain, from the main bench's record.
+"""Events of the whole chain, from a transient bench's record.
 
-The receiver's view is rebuilt from REQ and DIR alone: the pointer starts at 16 after reset and
-moves by one at every rising edge of REQ, up when DIR is high. The tracked level is read off the
+track: the receiver's view is rebuilt from REQ and DIR alone. The pointer starts at 16 after reset
+and moves by one at every rising edge of REQ, up when DIR is high. The tracked level is read off the
 measured ladder (L0 and L31), and the error is the largest distance between va and that level
-within the segment window, in measured LSB.
+within the window, in measured LSB.
+
+requests: the number of rising edges of REQ within the window, for a bench whose input never
+crosses a level.
 """
 import argparse
 import os
 import sys
 
 NAMES = ("va", "l0", "l31", "req", "dir")
+REQUEST_NAMES = ("req",)
 START_LEVEL = 16
 
 
@@ -80,9 +84,19 @@ def track(time, record, vdd, start, stop):
             "crossings": min(ups, downs)}
 
 
+def requests(time, record, vdd, start, stop):
+    if not start < stop:
+        raise RecordError("the window is empty")
+    if time[0] > start or time[-1] < stop:
+        raise RecordError("the record does not cover the window")
+    edges = rising_edges(record["req"], vdd / 2)
+    return {"false_req": sum(1 for i in edges if start <= time[i] <= stop)}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    parser.add_argument("--record", default="main.dat")
+    parser.add_argument("measure", choices=("track", "requests"))
+    parser.add_argument("--record", required=True)
     parser.add_argument("--start", type=float, required=True)
     parser.add_argument("--stop", type=float, required=True)
     args = parser.parse_args(argv)
@@ -91,8 +105,13 @@ def main(argv=None):
     vdd = os.environ.get("SIGNOFF_VDD")
     if vdd is None:
         raise RecordError("SIGNOFF_VDD is not set")
-    time, record = read_record(os.path.join(folder, args.record))
-    result = track(time, record, float(vdd), args.start, args.stop)
+    path = os.path.join(folder, args.record)
+    if args.measure == "track":
+        time, record = read_record(path)
+        result = track(time, record, float(vdd), args.start, args.stop)
+    else:
+        time, record = read_record(path, REQUEST_NAMES)
+        result = requests(time, record, float(vdd), args.start, args.stop)
     for name, value in result.items():
         print(f"{name} = {value:.6g}")
 
@@ -101,5 +120,5 @@ if __name__ == "__main__":
     try:
         main()
     except RecordError as error:
-        print(f"track: {error}", file=sys.stderr)
+        print(f"events: {error}", file=sys.stderr)
         sys.exit(1)
