@@ -6,7 +6,7 @@ CONFIG := signoff/gorlet.toml
 RTL := rtl/lc_ctrl.sv
 BUILD := build
 
-.PHONY: all rtl stimulus logic reset test main signoff clean
+.PHONY: all setup rtl stimulus logic reset test main signoff clean
 
 all: rtl stimulus
 
@@ -32,7 +32,10 @@ logic: $(BUILD)/rtl/tb_lc_ctrl.vvp
 reset: $(BUILD)/rtl/tb_reset.vvp
 	$(VVP) -n $<
 
-test: all
+setup:
+	$(PYTHON) -m pytest --version >/dev/null 2>&1 || $(PYTHON) -m pip install -q pytest
+
+test: setup all
 	$(PYTHON) -m pytest -q tests
 
 # the whole chain on the steep ECG segment at the typical corner

@@ -1,0 +1,144 @@
+* gorlet_pga
+.subckt gorlet_pga iap ian vcm va gain0 gain1 gain2 gain3 fe_rst ib vdda vss
+
+* input capacitors, 12 units a side
+* the kit's cap_cmim has a 55 mohm series resistor at its plus pin, and round-off in it
+* puts femtoamperes into whatever node it touches, so xm and xp take only minus pins
+xcin1 ian xm cap_cmim w=5.77u l=5.77u
+xcin2 ian xm cap_cmim w=5.77u l=5.77u
+xcin3 ian xm cap_cmim w=5.77u l=5.77u
+xcin4 ian xm cap_cmim w=5.77u l=5.77u
+xcin5 ian xm cap_cmim w=5.77u l=5.77u
+xcin6 ian xm cap_cmim w=5.77u l=5.77u
+xcin7 ian xm cap_cmim w=5.77u l=5.77u
+xcin8 ian xm cap_cmim w=5.77u l=5.77u
+xcin9 ian xm cap_cmim w=5.77u l=5.77u
+xcin10 ian xm cap_cmim w=5.77u l=5.77u
+xcin11 ian xm cap_cmim w=5.77u l=5.77u
+xcin12 ian xm cap_cmim w=5.77u l=5.77u
+xcip1 iap xp cap_cmim w=5.77u l=5.77u
+xcip2 iap xp cap_cmim w=5.77u l=5.77u
+xcip3 iap xp cap_cmim w=5.77u l=5.77u
+xcip4 iap xp cap_cmim w=5.77u l=5.77u
+xcip5 iap xp cap_cmim w=5.77u l=5.77u
+xcip6 iap xp cap_cmim w=5.77u l=5.77u
+xcip7 iap xp cap_cmim w=5.77u l=5.77u
+xcip8 iap xp cap_cmim w=5.77u l=5.77u
+xcip9 iap xp cap_cmim w=5.77u l=5.77u
+xcip10 iap xp cap_cmim w=5.77u l=5.77u
+xcip11 iap xp cap_cmim w=5.77u l=5.77u
+xcip12 iap xp cap_cmim w=5.77u l=5.77u
+
+* feedback banks of 1, 2, 4 and 8 units
+xcf1_1 b1 xm cap_cmim w=5.77u l=5.77u
+xcf2_1 b2 xm cap_cmim w=5.77u l=5.77u
+xcf2_2 b2 xm cap_cmim w=5.77u l=5.77u
+xcf4_1 b4 xm cap_cmim w=5.77u l=5.77u
+xcf4_2 b4 xm cap_cmim w=5.77u l=5.77u
+xcf4_3 b4 xm cap_cmim w=5.77u l=5.77u
+xcf4_4 b4 xm cap_cmim w=5.77u l=5.77u
+xcf8_1 b8 xm cap_cmim w=5.77u l=5.77u
+xcf8_2 b8 xm cap_cmim w=5.77u l=5.77u
+xcf8_3 b8 xm cap_cmim w=5.77u l=5.77u
+xcf8_4 b8 xm cap_cmim w=5.77u l=5.77u
+xcf8_5 b8 xm cap_cmim w=5.77u l=5.77u
+xcf8_6 b8 xm cap_cmim w=5.77u l=5.77u
+xcf8_7 b8 xm cap_cmim w=5.77u l=5.77u
+xcf8_8 b8 xm cap_cmim w=5.77u l=5.77u
+
+* matching banks on the reference side
+xcr1_1 vcm xp cap_cmim w=5.77u l=5.77u
+xcr2_1 vcm xp cap_cmim w=5.77u l=5.77u
+xcr2_2 vcm xp cap_cmim w=5.77u l=5.77u
+xcr4_1 vcm xp cap_cmim w=5.77u l=5.77u
+xcr4_2 vcm xp cap_cmim w=5.77u l=5.77u
+xcr4_3 vcm xp cap_cmim w=5.77u l=5.77u
+xcr4_4 vcm xp cap_cmim w=5.77u l=5.77u
+xcr8_1 vcm xp cap_cmim w=5.77u l=5.77u
+xcr8_2 vcm xp cap_cmim w=5.77u l=5.77u
+xcr8_3 vcm xp cap_cmim w=5.77u l=5.77u
+xcr8_4 vcm xp cap_cmim w=5.77u l=5.77u
+xcr8_5 vcm xp cap_cmim w=5.77u l=5.77u
+xcr8_6 vcm xp cap_cmim w=5.77u l=5.77u
+xcr8_7 vcm xp cap_cmim w=5.77u l=5.77u
+xcr8_8 vcm xp cap_cmim w=5.77u l=5.77u
+
+* bank selection
+xmgi0 gainb0 gain0 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgip0 gainb0 gain0 vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsa0 b1 gain0 va vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsap0 b1 gainb0 va vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsc0 b1 gainb0 vcm vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmscp0 b1 gain0 vcm vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xmgi1 gainb1 gain1 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgip1 gainb1 gain1 vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsa1 b2 gain1 va vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsap1 b2 gainb1 va vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsc1 b2 gainb1 vcm vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmscp1 b2 gain1 vcm vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xmgi2 gainb2 gain2 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgip2 gainb2 gain2 vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsa2 b4 gain2 va vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsap2 b4 gainb2 va vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsc2 b4 gainb2 vcm vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmscp2 b4 gain2 vcm vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xmgi3 gainb3 gain3 vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmgip3 gainb3 gain3 vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmsa3 b8 gain3 va vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsap3 b8 gainb3 va vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmsc3 b8 gainb3 vcm vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmscp3 b8 gain3 vcm vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* reset switches
+* thick-oxide devices with their wells on the driven side, so no gate or junction
+* current reaches xm or xp, where r2 turns a femtoampere into millivolts
+xmri rstb fe_rst vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrip rstb fe_rst vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrm xm rstb va va sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrp xp rstb vcm vcm sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+* pseudo-resistors r2, one diode-connected device a side
+* a series pair leaves a mid node that only femtoamperes define, and the operating point
+* then fails to converge, so a single long device is used
+xmr2m xm va va va sg13_hv_pmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmr2p xp vcm vcm vcm sg13_hv_pmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* bias
+xmb ib ib vdda vdda sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xmbt nb ib vdda vdda sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmnb nb nb vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmbn vbn ib vdda vdda sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdn vbn vbn vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow diode sets the cascode headroom
+xmbp vbp nb vss vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmdp vbp vbp vdda vdda sg13_lv_pmos w=0.4u l=10u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ narrow diode sets the cascode headroom
+
+* tail and input pair
+* the pair is thick oxide because thin-oxide gate current into r2 shifts va by volts
+xmt tail nb vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm1 d1 xm tail vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+xm2 d2 xp tail vss sg13_hv_nmos w=40u l=1u as=13.6p ad=13.6p ps=80.68u pd=80.68u
+
+* pmos loads, output copies at one half
+xm3 d1 d1 vdda vdda sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm4 d2 d2 vdda vdda sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
+xm5 s5 d1 vdda vdda sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm5c d7 vbp s5 vdda sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm6 s6 d2 vdda vdda sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm6c va vbp s6 vdda sg13_lv_pmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* nmos mirror with equal drain voltages
+xm7c d7 vbn s7 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm7 s7 d7 vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm8c va vbn s8 vss sg13_lv_nmos w=1u l=1u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xm8 s8 d7 vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* load setting the closed-loop bandwidth
+xcl va vss cap_cmim w=30u l=30u
+
+xwxm xm vss cparasitic c=5f
+xwxp xp vss cparasitic c=5f
+xwtail tail vss cparasitic c=5f
+.ends gorlet_pga
