@@ -20,7 +20,7 @@ xldpb d1p d2p vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * ota p, second stage
 xcsp iap d1p vss vss sg13_lv_nmos w=4u l=10u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ twice the load for zero systematic offset
 xsrcp iap ib vdda vdda sg13_lv_pmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ 1 ua second stage
-xccp iap zp cap_cmim w=50u l=50u $ about 3.7 pf for 70 deg
+xccp iap zp cap_cmim w=70.7u l=70.7u $ about 7.5 pf, margin against the fb gate and the pga load
 xrzp zp d1p vss rhigh w=0.5u l=60u b=0 $ moves the miller zero to the left half plane
 
 * feedback p, c1 = 2 cu and r1
@@ -51,7 +51,7 @@ xldnb d1n d2n vss vss sg13_lv_nmos w=2u l=10u ng=1 as=0.68p ad=0.68p ps=4.68u pd
 * ota n, second stage
 xcsn ian d1n vss vss sg13_lv_nmos w=4u l=10u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u $ twice the load for zero systematic offset
 xsrcn ian ib vdda vdda sg13_lv_pmos w=10u l=4u ng=10 as=2.2p ad=1.9p ps=16.4u pd=13.8u $ 1 ua second stage
-xccn ian zn cap_cmim w=50u l=50u $ about 3.7 pf for 70 deg
+xccn ian zn cap_cmim w=70.7u l=70.7u $ about 7.5 pf, margin against the fb gate and the pga load
 xrzn zn d1n vss rhigh w=0.5u l=60u b=0 $ moves the miller zero to the left half plane
 
 * feedback n

@@ -1,6 +1,7 @@
 * whole chain with its control, shared by the transient benches
 * references
-vvcm vcm_source 0 {vcm}
+* vcm comes up with the supply, since a vcm present before it forward-biases the wells
+vvcm vcm_source 0 pwl(0 0 10u {vcm})
 rvcm vcm_source vcm 2k
 iibias vdda ibias {ibias}
 
@@ -36,7 +37,7 @@ xafe inp inn vsh vcm ibias g0 g1 g2 g3 th0 th1 th2 th3 tl0 tl1 tl2 tl3 cal
 vtie vdda vddd 0
 
 * clock and reset through kit buffers into the control, reset released at reset_time
-.param reset_time=50u
+.param reset_time=200u
 vclk clk_source 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
 rclk clk_source clk_pin 1k
 xbclk clk clk_pin vddd 0 sg13g2_buf_1

@@ -50,12 +50,13 @@ bhalf half 0 v = v(vdda) / 2
 
 .save v(va) v(cmp_hi) v(cmp_lo) v(half)
 
+* helper measures go to /dev/null, so that the log holds the two delays alone
 .control
 tran 0.5u 2.4m 0 2u
-meas tran hi0 find v(va) when v(cmp_hi)=v(half) rise=1 from=150u to=1.15m
-meas tran lo0 find v(va) when v(cmp_lo)=v(half) fall=1 from=150u to=1.15m
-meas tran hi31 find v(va) when v(cmp_hi)=v(half) rise=1 from=1.35m to=2.35m
-meas tran lo31 find v(va) when v(cmp_lo)=v(half) fall=1 from=1.35m to=2.35m
+meas tran hi0 find v(va) when v(cmp_hi)=v(half) rise=1 from=150u to=1.15m > /dev/null
+meas tran lo0 find v(va) when v(cmp_lo)=v(half) fall=1 from=150u to=1.15m > /dev/null
+meas tran hi31 find v(va) when v(cmp_hi)=v(half) rise=1 from=1.35m to=2.35m > /dev/null
+meas tran lo31 find v(va) when v(cmp_lo)=v(half) fall=1 from=1.35m to=2.35m > /dev/null
 alterparam hi0 = $&hi0
 alterparam lo0 = $&lo0
 alterparam hi31 = $&hi31
@@ -63,14 +64,14 @@ alterparam lo31 = $&lo31
 alterparam first = 0
 reset
 tran 10n 1.45m 0 0.5u
-meas tran hr0 when v(cmp_hi)=v(half) rise=1 from=150u to=170u
-meas tran hf0 when v(cmp_hi)=v(half) fall=1 from=170u to=190u
-meas tran lr0 when v(cmp_lo)=v(half) rise=1 from=210u to=230u
-meas tran lf0 when v(cmp_lo)=v(half) fall=1 from=230u to=250u
-meas tran hr31 when v(cmp_hi)=v(half) rise=1 from=1.35m to=1.37m
-meas tran hf31 when v(cmp_hi)=v(half) fall=1 from=1.37m to=1.39m
-meas tran lr31 when v(cmp_lo)=v(half) rise=1 from=1.41m to=1.43m
-meas tran lf31 when v(cmp_lo)=v(half) fall=1 from=1.43m to=1.45m
+meas tran hr0 when v(cmp_hi)=v(half) rise=1 from=150u to=170u > /dev/null
+meas tran hf0 when v(cmp_hi)=v(half) fall=1 from=170u to=190u > /dev/null
+meas tran lr0 when v(cmp_lo)=v(half) rise=1 from=210u to=230u > /dev/null
+meas tran lf0 when v(cmp_lo)=v(half) fall=1 from=230u to=250u > /dev/null
+meas tran hr31 when v(cmp_hi)=v(half) rise=1 from=1.35m to=1.37m > /dev/null
+meas tran hf31 when v(cmp_hi)=v(half) fall=1 from=1.37m to=1.39m > /dev/null
+meas tran lr31 when v(cmp_lo)=v(half) rise=1 from=1.41m to=1.43m > /dev/null
+meas tran lf31 when v(cmp_lo)=v(half) fall=1 from=1.43m to=1.45m > /dev/null
 let d0 = vector(4)
 let d0[0] = hr0 - 150u
 let d0[1] = hf0 - 170u

@@ -4,7 +4,8 @@
 track: the receiver's view is rebuilt from REQ and DIR alone. The pointer starts at 16 after reset
 and moves by one at every rising edge of REQ, up when DIR is high. The tracked level is read off the
 measured ladder (L0 and L31), and the error is the largest distance between va and that level
-within the window, in measured LSB.
+within the window, in measured LSB. The ladder's levels are the medians of L0 and L31 over the
+window.
 
 requests: the number of rising edges of REQ within the window, for a bench whose input never
 crosses a level.
@@ -48,6 +49,11 @@ def read_record(path, names=NAMES):
     return time, dict(zip(names, columns))
 
 
+def median(values):
+    ordered = sorted(values)
+    return ordered[len(ordered) // 2]
+
+
 def rising_edges(signal, threshold):
     return [i for i in range(1, len(signal)) if signal[i - 1] < threshold <= signal[i]]
 
@@ -60,7 +66,14 @@ def track(time, record, vdd, start, stop):
         raise RecordError("the record does not cover the window")
     half = vdd / 2
     window = [i for i, t in enumerate(time) if start <= t <= stop]
-    lsb = sorted((record["l31"][i] - record["l0"][i]) / 31 for i in window)[len(window) // 2]
+    if not window:
+        raise RecordError("no samples in the window")
+
+    # the ladder's static levels: a code change kicks the taps for about a microsecond, which
+    # moves no level that the receiver counts
+    bottom = median(record["l0"][i] for i in window)
+    top = median(record["l31"][i] for i in window)
+    lsb = (top - bottom) / 31
     if lsb <= 0:
         raise RecordError("the ladder is not ascending")
 
@@ -78,7 +91,7 @@ def track(time, record, vdd, start, stop):
                 ups += moves[i] > 0
                 downs += moves[i] < 0
         if start <= time[i] <= stop:
-            tracked = record["l0"][i] + level * (record["l31"][i] - record["l0"][i]) / 31
+            tracked = bottom + level * lsb
             worst = max(worst, abs(record["va"][i] - tracked) / lsb)
     return {"track_err_lsb": worst, "lsb_mv": lsb * 1e3, "ups": ups, "downs": downs,
             "crossings": min(ups, downs)}

@@ -1,8 +1,9 @@
 Gorlet idle supply current
 .include $ROOT/analog/gorlet_afe.sp
-.options method=gear reltol=1e-4
+.options method=trap xmu=0.3 itl4=100
 
-vdd vdda 0 {vdd}
+* supply brought up from zero, reset released at reset_time
+vdd vdda 0 pwl(0 0 10u {vdd})
 vsignal hcp hcp_mid 0
 
 .include $ROOT/benches/chain.inc
@@ -10,10 +11,10 @@ vsignal hcp hcp_mid 0
 .save i(vdd) i(vtie) i(vvcm)
 
 .control
-tran 0.5u 300u
-meas tran i_supply avg i(vdd) from=200u to=300u
-meas tran i_logic avg i(vtie) from=200u to=300u
-meas tran i_vcm avg i(vvcm) from=200u to=300u
+tran 0.5u 500u
+meas tran i_supply avg i(vdd) from=400u to=500u
+meas tran i_logic avg i(vtie) from=400u to=500u
+meas tran i_vcm avg i(vvcm) from=400u to=500u
 let analog = (-i_supply - i_logic - i_vcm) * 1e6
 echo "i_ua = $&analog"
 .endc

@@ -1,10 +1,10 @@
 Gorlet whole chain on the steep ECG segment
 .include $ROOT/analog/gorlet_afe.sp
 .include $ROOT/tests/cases/ecg_segment.sp
-.options method=gear reltol=1e-4
+.options method=trap xmu=0.3 itl4=100
 
-* supply
-vdd vdda 0 {vdd}
+* supply brought up from zero in 10 us: the chain starts as it does at power-up, reset held
+vdd vdda 0 pwl(0 0 10u {vdd})
 
 * steep segment on the positive electrode
 xecg hcp hcp_mid ecg_segment delay=0.3m

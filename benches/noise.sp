@@ -47,15 +47,38 @@ xafe inp inn vsh vcm ibias g0 g1 g2 g3 th0 th1 th2 th3 tl0 tl1 tl2 tl3 cal
 + ch0 ch1 ch2 ch3 ch4 cl0 cl1 cl2 cl3 cl4 fe_rst cmp_hi cmp_lo vdda 0 gorlet_afe
 
 .control
-noise v(xafe.va) vsig dec 40 0.5 200k
-setplot noise1
-let vin2 = inoise_spectrum^2
-let vout2 = onoise_spectrum^2
-meas noise vin_sq integ vin2 from=0.5 to=150
-meas noise vout_sq integ vout2 from=0.5 to=200k
-let vn = sqrt(vin_sq)*1e6
-let vva = sqrt(vout_sq)*1e3
-echo "vn_uvrms = $&vn"
-echo "va_mvrms = $&vva"
+* the operating point with reset open is not solved: R1 holds each IA feedback node at DC
+* with about 1e-15 S, below the round-off of the kit capacitors' 55 mOhm series resistors, so
+* the solver falls back to a transient operating point that leaves the IA outputs at a rail.
+* No figure is printed unless the IA outputs sit within 150 mV of the pins, which allows for the
+* leakage through R1, and va within 100 mV of VCM.
+op
+let iap_error = abs(v(xafe.iap) - v(inp))
+let ian_error = abs(v(xafe.ian) - v(inn))
+let va_error = abs(v(xafe.va) - v(vcm))
+echo "operating point: iap $&v(xafe.iap) V, ian $&v(xafe.ian) V, va $&v(xafe.va) V"
+set valid = 1
+if iap_error > 150m
+  set valid = 0
+end
+if ian_error > 150m
+  set valid = 0
+end
+if va_error > 100m
+  set valid = 0
+end
+
+if $valid = 1
+  * input-referred noise in the band, then the whole-band noise at va
+  noise v(xafe.va) vsig dec 40 0.5 150
+  let vn = noise2.inoise_total*1e6
+  set input_noise = "$&vn"
+  noise v(xafe.va) vsig dec 20 0.5 200k
+  let vva = noise4.onoise_total*1e3
+  echo "vn_uvrms = $input_noise"
+  echo "va_mvrms = $&vva"
+else
+  echo "no noise figure, the operating point is not the one after reset"
+end
 .endc
 .end

@@ -26,9 +26,13 @@ TAPS = (0, 16, 31)
 BLOCKS = ("gorlet_bias", "gorlet_shield", "gorlet_ladder", "gorlet_tapsel", "gorlet_cmp")
 TRIM_PINS = ("trim_hi", "trim_lo")
 SIGNALS = ("va", "cmp_hi", "cmp_lo", "l0", "l1", "l30", "l31")
-FINGERPRINT_TOLERANCE = 1e-3
+# the ratio moves by about 0.2 % from tt to ff at 70 C through the resistors' temperature and
+# voltage coefficients, against a spread of 0.4 % from sample to sample at tt
+FINGERPRINT_TOLERANCE = 3e-3
+# a failed gmin or source stepping is followed by the transient operating point, which is
+# judged by "op failed"
 LOG_FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulation\(s\) aborted|"
-                         r"interrupted due to error|op failed|gmin stepping failed|source stepping failed|"
+                         r"interrupted due to error|op failed|"
                          r"no such command|unable to open|undefined parameter|too (few|many) parameters",
                          re.I | re.M)
 

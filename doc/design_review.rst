@@ -19,9 +19,11 @@ entry says so and the item stands in the pending list.
      - An LSB set by IBIAS times one rhigh segment spans 10.9 to 21.3 mV over the corners, so
        the R peak either pins the pointer at 31 or crosses too few levels.
      - serious
-     - LSB = VCM/40 as a resistor ratio. An OTA forces VCM/2 across a 20-segment replica and a
-       mirror feeds that current into the ladder.
-     - main bench prints the LSB it measured (row ``lsb``), at every corner.
+     - LSB = VCM/40 as a resistor ratio. An OTA forces VCM/2 across a 20-segment replica that
+       sits in series below the string, so one current flows through both and no mirror is
+       needed.
+     - main bench prints the LSB it measured (row ``lsb``), at every corner. 14.997 mV at tt
+       on the schematic.
    * - R2
      - With L16 tied to VCM, the two ladder halves carry different currents and a 3 % mismatch
        bends the ladder at L16 by about 3.7 mV.
@@ -35,7 +37,8 @@ entry says so and the item stands in the pending list.
      - serious
      - NMOS-input self-biased stage over levels of 0.36 to 0.825 V.
      - delay bench at L0 and L31 with the supply 25 mV low (rows ``cmp_delay_l0`` and
-       ``cmp_delay_l31``), main bench at ss.
+       ``cmp_delay_l31``), main bench at ss. 1.98 us at L0 and 1.08 us at L31 at ss on the
+       schematic.
    * - R4
      - R1 above 25 TOhm leaves the IA railed for minutes after power-up or an electrode step,
        and va returns to VCM with nothing flagged.
@@ -43,8 +46,9 @@ entry says so and the item stands in the pending list.
      - fe_rst shorts R1 and R2. It is high during reset, after 20 ms at an end of the ladder,
        and after 2.6 s without a crossing.
      - start-up bench brings the chain up from a supply ramp with 300 mV offset (row
-       ``chain_startup``). The two stabiliser triggers and the electrode-step run come with
-       the baseline stabiliser and are pending.
+       ``chain_startup``), which is pending: va leaves VCM after release while the IA outputs
+       drift in the transient. The two stabiliser triggers and the electrode-step run come
+       with the baseline stabiliser and are pending.
    * - R5
      - A trim made as a weak-inversion ratio scales with absolute temperature and leaves
        5.2 mV after a 20 mV trim at 70 C.
@@ -62,13 +66,15 @@ entry says so and the item stands in the pending list.
        7.5 mVrms of noise and the two-LSB window was 2 to 3.6 sigma.
      - serious
      - PGA closed-loop bandwidth of 1 to 2 kHz at gain 12.
-     - noise bench prints the whole-band noise at va (row ``va_noise``).
+     - noise bench prints the whole-band noise at va (row ``va_noise``). Pending: the
+       operating point with reset open does not converge, so .noise has no valid bias point
+       yet.
    * - R8
      - A 4-bit offset-binary trim of 2.8 mV a step spans -22.4 to +19.6 mV, short of +20 mV.
      - minor
      - Code k adds (k - 7.5) steps, so the span is +-21 mV.
      - trim bench prints the span of each comparator (rows ``trim_span_hi`` and
-       ``trim_span_lo``).
+       ``trim_span_lo``). 21.6 to 21.9 mV over 16 samples at tt on the schematic.
    * - R9
      - After cal exit, reset release or the jump to 16, stale synchroniser samples are
        accepted as a crossing.
@@ -101,8 +107,9 @@ entry says so and the item stands in the pending list.
      - psrr row, and row ``psrr_mismatch`` with four mismatch samples.
    * - S4
      - Cal compares a tap with itself and so leaves the offsets of the two ladder OTAs and the
-       error of the L31 mirror untrimmed, about 3 mV beyond the threshold budget.
+       error of the planned L31 mirror untrimmed, about 3 mV beyond the threshold budget.
      - serious
      - In cal each comparator compares L16 with VCM, which also trims the centring OTA's
-       offset. The replica OTA and the mirror are budgeted over mismatch.
+       offset. The mirror is replaced by the replica in series with the string, and the
+       replica OTA is budgeted over mismatch.
      - threshold row over 16 mismatch samples, ladder included.

@@ -48,6 +48,19 @@ def test_known_error_and_lsb():
     assert (result["ups"], result["downs"]) == (1, 0)
 
 
+def test_kick_at_a_code_change_moves_no_level():
+    va = [level(16) + 0.3 * LSB] * 20 + [level(17) - 0.4 * LSB] * 20 + [level(16) + 0.2 * LSB] * 20
+    time, columns = record(va, {20: True, 40: False})
+    quiet = events.track(time, columns, VDD, 0.0, 59e-6)
+    for i, kick in ((20, 2 * LSB), (40, -3 * LSB)):
+        columns["l0"][i] += kick
+        columns["l31"][i] -= 1.5 * kick
+    kicked = events.track(time, columns, VDD, 0.0, 59e-6)
+    assert quiet["track_err_lsb"] == pytest.approx(0.4, abs=1e-9)
+    assert kicked["track_err_lsb"] == pytest.approx(quiet["track_err_lsb"], abs=1e-9)
+    assert kicked["lsb_mv"] == pytest.approx(15.0, abs=1e-9)
+
+
 def test_direction_sign_matters():
     va = [level(17)] * 40
     time, columns = record(va, {10: False})

@@ -1,0 +1,33 @@
+# Attempts on the noise row
+
+The noise row needs .noise with reset open, and so the operating point with fe_rst low. Every
+attempt below was run at tt with the noise bench's circuit (PGA at 12, no electrode offset,
+noiseless electrodes). None gave an operating point with the IA outputs at the pins, so the bench
+prints no figure, and the row stays open.
+
+| Attempt | Run | Printed | Why it failed |
+|---|---|---|---|
+| 1 | .noise with default options | dynamic gmin, true gmin and source stepping failed; transient operating point with iap at 35 mV, ian at 33 mV, va at 0.11 V | the fallback leaves both IA outputs at the lower rail |
+| 2 | as 1, with gmin = 1e-20 and abstol = 1e-18 | the same three steppings failed, then the transient operating point | as 1 |
+| 3 | nodesets on all 478 nodes from the end of a transient (supply from zero, reset released at 40 ms, 60 ms), default options | the steppings failed; transient operating point with iap at 14 mV, ian at 19 mV, va at 0.23 V; 715 uVrms input noise from 0.5 to 150 Hz | the nodesets are released after the first iterations and the solver leaves the transient state |
+| 4 | as 3, with reltol = 0.01, vntol = 1 mV, abstol = 1 nA, no gmin or source stepping | transient operating point with va at 1.21 V and the PGA input at -2.0 V | the loose tolerances did not accept the transient state either |
+| 5 | as 3, with gmin = 1e-20, pivrel = 1 and pivtol = 1e-30 | no result within 600 s, stopped during source stepping | |
+| 6 | as 3, with KLU | KLU cannot place a nodeset on an element absent from its matrix; the operating point and .noise were aborted | |
+
+With the validity check of the bench bypassed, the state of attempt 1 gives 1,992 uVrms input
+noise and 95 mVrms at va, which shows why the bench prints nothing in that state.
+
+## Analysis
+
+With reset open, each IA feedback node is held at DC only by R1, about 1e-15 S at tt. The same
+node meets the plus pins of the 49 Cg units, and each carries the kit's 55 mOhm series resistor,
+18 S. A conductance sixteen orders of magnitude below its neighbours is lost to round-off in
+double precision, so the feedback node has no defined DC voltage in the solver. The state after
+a reset is also not a DC equilibrium of the circuit: the physical leakage of the feedback node
+moves the IA output over minutes through R1 C1. An operating point for .noise therefore needs a
+conductance at the feedback nodes of about 1e-13 S or more, which the circuit does not have with
+reset open.
+
+The old deck also integrated its spectra with a measure, which ngspice does not allow after
+.noise. The bench now reads inoise_total and onoise_total of two .noise runs (0.5 to 150 Hz at
+the input, 0.5 Hz to 200 kHz at va).
