@@ -14,7 +14,7 @@ xecg hcp hcp_mid ecg_segment delay=0.3m
 .save v(xafe.va) v(xafe.l0) v(xafe.l31) v(req) v(dir)
 
 .control
-tran 0.5u 3.5m
+tran 0.5u 3.5m 0 0.25u
 wrdata main.dat v(xafe.va) v(xafe.l0) v(xafe.l31) v(req) v(dir)
 .endc
 .end

@@ -74,7 +74,8 @@ entry says so and the item stands in the pending list.
      - minor
      - Code k adds (k - 7.5) steps, so the span is +-21 mV.
      - trim bench prints the span of each comparator (rows ``trim_span_hi`` and
-       ``trim_span_lo``). 21.6 to 21.9 mV over 16 samples at tt on the schematic.
+       ``trim_span_lo``). 21.6 to 21.9 mV over 16 samples at tt on the schematic, and 19.5 mV
+       at ss, which stands in the pending list.
    * - R9
      - After cal exit, reset release or the jump to 16, stale synchroniser samples are
        accepted as a crossing.

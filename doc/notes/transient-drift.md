@@ -63,8 +63,10 @@ the time step:
 | trap, 0.5 us, R1 removed | -4.4 mV/ms |
 
 These benches use `method=trap` with `xmu=0.3`, which damps the trapezoidal rule, and a step of at
-most 0.5 us. A step of 2 us drifts less but makes the Icarus co-simulation stop with a time
-reversal at a rejected step. In the whole-chain bench at tt the remaining slope costs about two
-levels of the upswing, so the segment crosses 7 levels up where its 0.28 mV rise at 600 V/V
-would cross 11. In the ripple bench, which has no input signal, va walks out of its window within
-0.3 ms, so the REQs it counts there come from the drift and not from the ripple.
+most 0.5 us (0.25 us in the whole-chain bench, whose power-up at ss stops with a time step too
+small at 3.5 us otherwise). A step of 2 us drifts less but makes the Icarus co-simulation stop
+with a time reversal at a rejected step. In the whole-chain bench the remaining slope costs two
+to three levels of the upswing, so the segment crosses 5 levels up at tt and 6 at ss and ff,
+where its 0.28 mV rise at 600 V/V would cross 11. In the ripple bench, which has no input signal,
+va walks out of its window within 0.3 ms, so the REQs it counts there come from the drift and not
+from the ripple.
