@@ -42,7 +42,8 @@ project is not signed off yet, and what is still open stands in `signoff/pending
     make main     # the whole chain on the steep ECG segment at the typical corner
 
 `make signoff` runs `signoff run signoff/gorlet.toml`, every bench at every corner, which is what
-CI (`.ci/run`) does after `make test`.
+CI (`.ci/run`) does after `make test`. On a clean clone on 8 cores CI takes about 27 minutes and
+ends with SIGNOFF OPEN: every failing row stands in the pending list.
 
 ## Results
 
