@@ -155,47 +155,40 @@ def gain(folder, vdd, vcm, args):
     return {"gain_db": 20 * math.log10(chain), "gain_ia": ia, "gain_pga": chain / ia}
 
 
-def psrr(folder, vdd, vcm, args):
+def rejection(folder, vdd, vcm, args, name, disturbed, disturbance):
+    """Input-referred rejection of a disturbance, the lesser of the two offset polarities.
+
+    Each polarity has a differential run and a disturbed run. disturbance(record) gives the
+    disturbing waveform of the disturbed run."""
     result = {}
+    stop = args.start + args.periods / args.frequency
     for polarity in POLARITIES:
         time, record = read_record(os.path.join(folder, f"{args.record}_differential_{polarity}.dat"),
                                    GAIN_NAMES)
-        stop = args.start + args.periods / args.frequency
         check_window(time, record, args.start, stop, vdd, vcm, polarity)
         differential, _ = differential_tone(time, record, args.frequency, args.start, args.periods,
                                             polarity)
-        time, record = read_record(os.path.join(folder, f"{args.record}_supply_{polarity}.dat"),
-                                   SUPPLY_NAMES)
+        names = SUPPLY_NAMES if disturbed == "supply" else GAIN_NAMES
+        time, record = read_record(os.path.join(folder, f"{args.record}_{disturbed}_{polarity}.dat"),
+                                   names)
         check_window(time, record, args.start, stop, vdd, vcm, polarity)
-        supply, supply_fit = tone(time, record["vdda"], args.frequency, args.start, args.periods)
+        source, source_fit = tone(time, disturbance(record), args.frequency, args.start, args.periods)
         output, _ = tone(time, record["va"], args.frequency, args.start, args.periods)
-        if supply_fit > FIT_RESIDUAL_LIMIT:
-            raise RecordError(f"{polarity}: the supply tone fit leaves {supply_fit * 100:.1f} %")
-        result[f"psrr_{polarity}_db"] = 20 * math.log10(differential * supply / output)
-    result["psrr_db"] = min(result[f"psrr_{p}_db"] for p in POLARITIES)
+        if source_fit > FIT_RESIDUAL_LIMIT:
+            label = "common-mode" if disturbed == "common" else disturbed
+            raise RecordError(f"{polarity}: the {label} tone fit leaves {source_fit * 100:.1f} %")
+        result[f"{name}_{polarity}_db"] = 20 * math.log10(differential * source / output)
+    result[f"{name}_db"] = min(result[f"{name}_{p}_db"] for p in POLARITIES)
     return result
+
+
+def psrr(folder, vdd, vcm, args):
+    return rejection(folder, vdd, vcm, args, "psrr", "supply", lambda record: record["vdda"])
 
 
 def cmrr(folder, vdd, vcm, args):
-    result = {}
-    for polarity in POLARITIES:
-        time, record = read_record(os.path.join(folder, f"{args.record}_differential_{polarity}.dat"),
-                                   GAIN_NAMES)
-        stop = args.start + args.periods / args.frequency
-        check_window(time, record, args.start, stop, vdd, vcm, polarity)
-        differential, _ = differential_tone(time, record, args.frequency, args.start, args.periods,
-                                            polarity)
-        time, record = read_record(os.path.join(folder, f"{args.record}_common_{polarity}.dat"),
-                                   GAIN_NAMES)
-        check_window(time, record, args.start, stop, vdd, vcm, polarity)
-        common = [(p + n) / 2 for p, n in zip(record["inp"], record["inn"])]
-        pins, pins_fit = tone(time, common, args.frequency, args.start, args.periods)
-        output, _ = tone(time, record["va"], args.frequency, args.start, args.periods)
-        if pins_fit > FIT_RESIDUAL_LIMIT:
-            raise RecordError(f"{polarity}: the common-mode tone fit leaves {pins_fit * 100:.1f} %")
-        result[f"cmrr_{polarity}_db"] = 20 * math.log10(differential * pins / output)
-    result["cmrr_db"] = min(result[f"cmrr_{p}_db"] for p in POLARITIES)
-    return result
+    return rejection(folder, vdd, vcm, args, "cmrr", "common",
+                     lambda record: [(p + n) / 2 for p, n in zip(record["inp"], record["inn"])])
 
 
 def initial_decay(time, values, start, stop, count=2000):
