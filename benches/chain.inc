@@ -1,75 +1,5 @@
 * whole chain with its control, shared by the transient benches
-* references
 * vcm comes up with the supply, since a vcm present before it forward-biases the wells
 vvcm vcm_source 0 pwl(0 0 10u {vcm})
-rvcm vcm_source vcm 2k
-iibias vdda ibias {ibias}
-
-* electrodes with 300 mV differential offset; the bench puts its signal from hcp_mid to hcp
-vhcp hcp_mid body 0.15
-rep hcp inp 1meg noisy=0
-cep hcp inp 10n
-vhcn hcn body -0.15
-ren hcn inn 1meg noisy=0
-cen hcn inn 10n
-rer vsh body 1meg noisy=0
-cer vsh body 10n
-
-* static pins: gain 12, mid trim codes, cal off
-rg0 vdda g0 1k
-rg1 g1 0 1k
-rg2 g2 0 1k
-rg3 g3 0 1k
-rth0 th0 0 1k
-rth1 th1 0 1k
-rth2 th2 0 1k
-rth3 vdda th3 1k
-rtl0 tl0 0 1k
-rtl1 tl1 0 1k
-rtl2 tl2 0 1k
-rtl3 vdda tl3 1k
-rcal cal 0 1k
-
-xafe inp inn vsh vcm ibias g0 g1 g2 g3 th0 th1 th2 th3 tl0 tl1 tl2 tl3 cal
-+ ch0 ch1 ch2 ch3 ch4 cl0 cl1 cl2 cl3 cl4 fe_rst cmp_hi cmp_lo vdda 0 gorlet_afe
-
-* the control's buffers share the supply through a tie that measures their current
-vtie vdda vddd 0
-
-* clock and reset through kit buffers into the control, reset released at reset_time
-.param reset_time=200u
-vclk clk_source 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
-rclk clk_source clk_pin 1k
-xbclk clk clk_pin vddd 0 sg13g2_buf_1
-vrst rst_source 0 pwl(0 0 {reset_time} 0 {reset_time + 5n} {vdd})
-rrst rst_source rst_pin 1k
-xbrst rst_n rst_pin vddd 0 sg13g2_buf_1
-
-* comparator outputs into the synchroniser inputs
-xbhi cmp_hi_d cmp_hi vddd 0 sg13g2_buf_1
-xblo cmp_lo_d cmp_lo vddd 0 sg13g2_buf_1
-
-aadc [clk rst_n cal cmp_hi_d cmp_lo_d] [d_clk d_rst_n d_cal d_hi d_lo] to_logic
-.model to_logic adc_bridge in_low={vdd/2} in_high={vdd/2}
-actl [d_clk d_rst_n d_cal d_hi d_lo]
-+ [q_ch4 q_ch3 q_ch2 q_ch1 q_ch0 q_cl4 q_cl3 q_cl2 q_cl1 q_cl0 q_fe_rst q_req q_dir q_sat] null lc_ctrl
-.model lc_ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/lc_ctrl_cosim.vvp"]
-adac [q_ch4 q_ch3 q_ch2 q_ch1 q_ch0 q_cl4 q_cl3 q_cl2 q_cl1 q_cl0 q_fe_rst q_req q_dir]
-+ [a_ch4 a_ch3 a_ch2 a_ch1 a_ch0 a_cl4 a_cl3 a_cl2 a_cl1 a_cl0 a_fe_rst a_req a_dir] to_analog
-.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
-
-* control outputs reach the front end through kit buffers
-xbch0 ch0 a_ch0 vddd 0 sg13g2_buf_1
-xbch1 ch1 a_ch1 vddd 0 sg13g2_buf_1
-xbch2 ch2 a_ch2 vddd 0 sg13g2_buf_1
-xbch3 ch3 a_ch3 vddd 0 sg13g2_buf_1
-xbch4 ch4 a_ch4 vddd 0 sg13g2_buf_1
-xbcl0 cl0 a_cl0 vddd 0 sg13g2_buf_1
-xbcl1 cl1 a_cl1 vddd 0 sg13g2_buf_1
-xbcl2 cl2 a_cl2 vddd 0 sg13g2_buf_1
-xbcl3 cl3 a_cl3 vddd 0 sg13g2_buf_1
-xbcl4 cl4 a_cl4 vddd 0 sg13g2_buf_1
-xbfe fe_rst a_fe_rst vddd 0 sg13g2_buf_1
-xbreq req a_req vddd 0 sg13g2_buf_1
-xbdir dir a_dir vddd 0 sg13g2_buf_1
-
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/logic.inc

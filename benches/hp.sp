@@ -1,159 +1,22 @@
-Gorlet chain low -3 dB corner, PGA at 12, from a small step against a quiet twin
+Gorlet chain low corner, PGA at 12, reset open
+
 .include $ROOT/analog/gorlet_afe.sp
 
-* null is a differential step at reset release, ramp and common are differential and
-* common-mode slopes in V/s, step is the differential test step
-.param null=0 ramp=0 common=0 step=0
+vdda vdda 0 {vdd}
+vvcm vcm_source 0 {vcm}
+.include $ROOT/benches/fixture.inc
+.include $ROOT/benches/static.inc
 
-* supply brought up from zero in 10 us
-* the points every microsecond to 100 us keep the time step short while the four comparators
-* first switch, which otherwise stops the start-up with a time step too small
-vdd vdda 0 pwl(0 0
-+ 1u {0.1*vdd} 2u {0.2*vdd} 3u {0.3*vdd} 4u {0.4*vdd} 5u {0.5*vdd} 6u {0.6*vdd} 7u {0.7*vdd}
-+ 8u {0.8*vdd} 9u {0.9*vdd} 10u {vdd} 11u {vdd} 12u {vdd} 13u {vdd} 14u {vdd} 15u {vdd}
-+ 16u {vdd} 17u {vdd} 18u {vdd} 19u {vdd} 20u {vdd} 21u {vdd} 22u {vdd} 23u {vdd} 24u {vdd}
-+ 25u {vdd} 26u {vdd} 27u {vdd} 28u {vdd} 29u {vdd} 30u {vdd} 31u {vdd} 32u {vdd} 33u {vdd}
-+ 34u {vdd} 35u {vdd} 36u {vdd} 37u {vdd} 38u {vdd} 39u {vdd} 40u {vdd} 41u {vdd} 42u {vdd}
-+ 43u {vdd} 44u {vdd} 45u {vdd} 46u {vdd} 47u {vdd} 48u {vdd} 49u {vdd} 50u {vdd} 51u {vdd}
-+ 52u {vdd} 53u {vdd} 54u {vdd} 55u {vdd} 56u {vdd} 57u {vdd} 58u {vdd} 59u {vdd} 60u {vdd}
-+ 61u {vdd} 62u {vdd} 63u {vdd} 64u {vdd} 65u {vdd} 66u {vdd} 67u {vdd} 68u {vdd} 69u {vdd}
-+ 70u {vdd} 71u {vdd} 72u {vdd} 73u {vdd} 74u {vdd} 75u {vdd} 76u {vdd} 77u {vdd} 78u {vdd}
-+ 79u {vdd} 80u {vdd} 81u {vdd} 82u {vdd} 83u {vdd} 84u {vdd} 85u {vdd} 86u {vdd} 87u {vdd}
-+ 88u {vdd} 89u {vdd} 90u {vdd} 91u {vdd} 92u {vdd} 93u {vdd} 94u {vdd} 95u {vdd} 96u {vdd}
-+ 97u {vdd} 98u {vdd} 99u {vdd} 100u {vdd})
-
-* logic pins through 1k, shared by both chains: gain 12, mid trim codes, cal off, thresholds
-* at L31 and L0
-* the outer thresholds keep the comparators still, because a comparator edge during a run can
-* stop the transient with a time step too small
-rg0 vdda g0 1k
-rg1 g1 0 1k
-rg2 g2 0 1k
-rg3 g3 0 1k
-rth0 th0 0 1k
-rth1 th1 0 1k
-rth2 th2 0 1k
-rth3 vdda th3 1k
-rtl0 tl0 0 1k
-rtl1 tl1 0 1k
-rtl2 tl2 0 1k
-rtl3 vdda tl3 1k
-rcal cal 0 1k
-rch0 vdda ch0 1k
-rch1 vdda ch1 1k
-rch2 vdda ch2 1k
-rch3 vdda ch3 1k
-rch4 vdda ch4 1k
-rcl0 cl0 0 1k
-rcl1 cl1 0 1k
-rcl2 cl2 0 1k
-rcl3 cl3 0 1k
-rcl4 cl4 0 1k
-
-* reset held with the supply and released at 40 ms
-* the shield lifts the body towards the supply during the ramp, and the electrodes take about
-* 40 ms (four times R_e C_e) to settle, so a release at 200 us would leave va far from VCM
-vrst rst_source 0 pwl(0 0 10u {vdd} 40m {vdd} 40.000005m 0)
-
-* two identical chains with their own references and electrodes, 300 mV offset on each
-* the simulator's slow drift is the same in both, so the step response is the difference
-* test chain, the differential step on its electrodes at 70 ms
-vhp_test ep_test_cell body_test pwl(0 0.15 40m 0.15 40.000005m {0.15 + null/2} 1 {0.15 + null/2 + (common + ramp/2)*(1 - 40m)})
-vsp_test ep_test ep_test_cell pwl(0 0 70m 0 70.000005m {step/2})
-rep_test ep_test inp_test 1meg
-cep_test ep_test inp_test 10n
-vhn_test en_test_cell body_test pwl(0 -0.15 40m -0.15 40.000005m {-0.15 - null/2} 1 {-0.15 - null/2 + (common - ramp/2)*(1 - 40m)})
-vsn_test en_test en_test_cell pwl(0 0 70m 0 70.000005m {-step/2})
-ren_test en_test inn_test 1meg
-cen_test en_test inn_test 10n
-rer_test vsh_test body_test 1meg
-cer_test vsh_test body_test 10n
-* VCM rises with the supply, because a VCM present before the supply forward-biases the wells
-* and stops the start-up transient
-vvcm_test vcm_test_source 0 pwl(0 0 10u {vcm})
-rvcm_test vcm_test_source vcm_test 2k
-iibias_test vdda ibias_test {ibias}
-rrst_test rst_source fe_rst_test 1k
-xtest inp_test inn_test vsh_test vcm_test ibias_test g0 g1 g2 g3 th0 th1 th2 th3 tl0 tl1 tl2 tl3 cal
-+ ch0 ch1 ch2 ch3 ch4 cl0 cl1 cl2 cl3 cl4 fe_rst_test cmp_hi_test cmp_lo_test vdda 0 gorlet_afe
-
-* quiet twin
-vhp_quiet ep_quiet_cell body_quiet pwl(0 0.15 40m 0.15 40.000005m {0.15 + null/2} 1 {0.15 + null/2 + (common + ramp/2)*(1 - 40m)})
-vsp_quiet ep_quiet ep_quiet_cell 0
-rep_quiet ep_quiet inp_quiet 1meg
-cep_quiet ep_quiet inp_quiet 10n
-vhn_quiet en_quiet_cell body_quiet pwl(0 -0.15 40m -0.15 40.000005m {-0.15 - null/2} 1 {-0.15 - null/2 + (common - ramp/2)*(1 - 40m)})
-vsn_quiet en_quiet en_quiet_cell 0
-ren_quiet en_quiet inn_quiet 1meg
-cen_quiet en_quiet inn_quiet 10n
-rer_quiet vsh_quiet body_quiet 1meg
-cer_quiet vsh_quiet body_quiet 10n
-vvcm_quiet vcm_quiet_source 0 pwl(0 0 10u {vcm})
-rvcm_quiet vcm_quiet_source vcm_quiet 2k
-iibias_quiet vdda ibias_quiet {ibias}
-rrst_quiet rst_source fe_rst_quiet 1k
-xquiet inp_quiet inn_quiet vsh_quiet vcm_quiet ibias_quiet g0 g1 g2 g3 th0 th1 th2 th3 tl0 tl1 tl2 tl3 cal
-+ ch0 ch1 ch2 ch3 ch4 cl0 cl1 cl2 cl3 cl4 fe_rst_quiet cmp_hi_quiet cmp_lo_quiet vdda 0 gorlet_afe
+vsignal hcp hcp_mid dc 0 ac 0.5
+vsignaln hcn hcn_mid dc 0 ac -0.5
 
 .control
-save v(xtest.va) v(xtest.iap) v(xtest.ian) v(xtest.xpga.xm) v(inp_test) v(inn_test) v(xquiet.va) v(xquiet.iap) v(xquiet.ian) v(inp_quiet) v(inn_quiet)
-
-* hold the IA outputs
-* the simulator leaves a fraction of a picoampere on the IA feedback node that sees the plus
-* plates of Cg, which walks iap by about 1 V/s and would drive va into the clamp of R2 within
-* milliseconds. Quiet runs find a differential step at release and differential and
-* common-mode slopes at the electrodes of both chains that hold the IA outputs of the test
-* chain at their level before release from 50 to 70 ms. The step and the differential slope are corrected by the IA gain of 50, the
-* common-mode slope by the response measured between the last two runs.
-set null_value = 0
-set ramp_value = 0
-set common_value = 0
-set pass = 0
-repeat 4
-  alterparam null = $null_value
-  alterparam ramp = $ramp_value
-  alterparam common = $common_value
-  reset
-  tran 0.5u 72m 0 0.5m
-  let ia_out = v(xtest.iap) - v(xtest.ian)
-  let ia_level = (v(xtest.iap) + v(xtest.ian))/2
-  let before = (time gt 39m) and (time lt 39.99m)
-  let early = (time gt 48m) and (time lt 52m)
-  let late = (time gt 68m) and (time lt 72m)
-  let dm_before = mean(ia_out*before)/mean(before)
-  let dm_early = mean(ia_out*early)/mean(early)
-  let dm_drift = (mean(ia_out*late)/mean(late) - dm_early)/20m
-  let cm_drift = (mean(ia_level*late)/mean(late) - mean(ia_level*early)/mean(early))/20m
-  let dm_offset = dm_early - dm_before - dm_drift*10m
-  echo "step $null_value V, slopes $ramp_value and $common_value V/s: IA output offset $&dm_offset V, drifts $&dm_drift and $&cm_drift V/s"
-  let common_gain = 1
-  if $pass > 0
-    if abs($common_value - $last_common) > 1e-6
-      let common_gain = (cm_drift - $last_cm_drift)/($common_value - $last_common)
-    end
-  end
-  if common_gain < 1
-    let common_gain = 1
-  end
-  let next_null = $null_value - dm_offset/50
-  let next_ramp = $ramp_value - dm_drift/50
-  let next_common = $common_value - cm_drift/common_gain
-  set last_common = $common_value
-  set last_cm_drift = "$&cm_drift"
-  set null_value = "$&next_null"
-  set ramp_value = "$&next_ramp"
-  set common_value = "$&next_common"
-  let next_pass = $pass + 1
-  set pass = "$&next_pass"
-end
-
-* 20 uV differential step at 70 ms
-alterparam null = $null_value
-alterparam ramp = $ramp_value
-alterparam common = $common_value
-alterparam step = 20u
-reset
-tran 0.5u 130m 0 0.5m
-wrdata hp.dat v(xtest.va) v(xtest.iap) v(xtest.ian) v(xtest.xpga.xm) v(inp_test) v(inn_test) v(xquiet.va) v(xquiet.iap) v(xquiet.ian) v(inp_quiet) v(inn_quiet)
+* the corner is where the gain falls 3 dB below its value at 10 Hz
+ac dec 40 0.002 10
+let gdb = db(mag(v(xafe.va)))
+let top = gdb[length(gdb)-1]
+let target = top - 3
+meas ac f_low_hz when gdb=target rise=1
+echo "gain at 10 Hz: $&top dB"
 .endc
 .end

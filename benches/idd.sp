@@ -5,6 +5,7 @@ Gorlet idle supply current
 * supply brought up from zero, reset released at reset_time
 vdd vdda 0 pwl(0 0 10u {vdd})
 vsignal hcp hcp_mid 0
+vsignaln hcn hcn_mid 0
 
 .include $ROOT/benches/chain.inc
 

@@ -8,6 +8,7 @@ vdd vdda 0 pwl(0 0 10u {vdd})
 
 * steep segment on the positive electrode
 xecg hcp hcp_mid ecg_segment delay=0.3m
+vsignaln hcn hcn_mid 0
 
 .include $ROOT/benches/chain.inc
 

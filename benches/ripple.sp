@@ -12,6 +12,7 @@ vripple supply_ripple 0 pulse(0 0.05 {0.5m + ripple_delay} 5n 5n 4.995u 10u)
 
 * no signal, so va rests where the release of reset leaves it, between two levels
 vsignal hcp hcp_mid 0
+vsignaln hcn hcn_mid 0
 
 .include $ROOT/benches/chain.inc
 

@@ -8,6 +8,7 @@ Gorlet start-up of the comparators and of the chain from a supply ramp
 * supply ramp in 10 us, with the 300 mV electrode offset already present
 vdd vdda 0 pwl(0 0 10u {vdd})
 vsignal hcp hcp_mid 0
+vsignaln hcn hcn_mid 0
 
 .include $ROOT/benches/chain.inc
 

@@ -114,3 +114,55 @@ entry says so and the item stands in the pending list.
        offset. The mirror is replaced by the replica in series with the string, and the
        replica OTA is budgeted over mismatch.
      - threshold row over 16 mismatch samples, ladder included.
+   * - R10
+     - The first cut's feedback nodes met 49 plus pins of Cg, each behind the kit's 55 mOhm, so
+       891 S stood beside R1's 1e-15 S; the IA had no operating point with reset open and the
+       benches moved the electrodes to hold its outputs.
+     - serious
+     - Each feedback node meets one plus pin (C1 plus plates on the OTA outputs, Cg as two
+       units in opposite orientation); R1 held in a conductance band; no bench moves its
+       stimulus.
+     - zin and r1 benches with reset open at every corner, with no transient fallback; the
+       chain's small-signal benches still fall back (pending).
+   * - R11
+     - With Cg = 9.8 pF the band that noise and leakage leave for R1's conductance was empty
+       at 70 C.
+     - serious
+     - C1 = 0.6 pF and Cg = 14.7 pF; G between 1e-13 and 4.5e-13 S.
+     - rows ``r1_floor`` and ``r1_ceiling`` at 0 and 70 C at every corner; the noise row.
+   * - R12
+     - A zero-bias stack of devices at most 10 um long gives about 4e-15 S at tt.
+     - serious
+     - R1's gate set by a translinear replica referred to the pin.
+     - the same two rows.
+   * - R13
+     - A 0.6 MOhm reset switch with C1 bypassing it adds a pole and a zero that cost the
+       follower loop its margin in reset.
+     - serious
+     - T-switch with its middle node held at the pin. Thin-oxide devices leak too much at the
+       feedback node, so both are thick oxide, which meets 5 kOhm only at low pins at ss.
+     - ``stability_ia`` by a series break in reset (bench not yet changed; pending).
+   * - R14
+     - The feedback transistor's 0.57 pF overlap explains a common-mode gain of 3.9 but not a
+       differential gain near 50.4.
+     - serious
+     - An .ac run of the first cut found the common-mode current through C1 equal to the
+       current into the feedback transistor's gate; Cg, R1 and the switch carry almost none.
+     - cmrr bench to print the IA's common-mode gain (pending).
+   * - R15
+     - A narrower pair of the same area leaves the tail too little headroom at a 0.45 V pin.
+     - serious
+     - The wide pair stays; the first-stage loads are sized so their Vgs stays under 0.45 V at
+       ss.
+     - gain and psrr rows at ss with the offset in both polarities (pending).
+   * - R16
+     - The stability bench read the IA about 10 deg high.
+     - serious
+     - Loop gain by a series break inside the loop.
+     - ``stability_ia`` (pending).
+   * - R17
+     - The first-stage loads made 9.8 of 10.3 uVrms of noise.
+     - serious
+     - Loads of 8 um by 80 um (eight 10 um devices in series): their input-referred flicker
+       falls with the square of their length.
+     - noise row at every corner (pending: the chain's operating point).

@@ -31,3 +31,9 @@ reset open.
 The old deck also integrated its spectra with a measure, which ngspice does not allow after
 .noise. The bench now reads inoise_total and onoise_total of two .noise runs (0.5 to 150 Hz at
 the input, 0.5 Hz to 200 kHz at va).
+
+## After the IA redesign
+
+| Attempt | Run | Printed | Why it failed |
+|---|---|---|---|
+| 7 | noise bench at a7e13bd: C1 of six units, Cg as two units, R1 from a replica, gmin 1e-16 | transient fallback at tt, iap 0.274 V, va 0.13 V | the IA converges alone at every corner; the chain fails only with the tap selector and the comparators both present, see the note on the IA operating point |

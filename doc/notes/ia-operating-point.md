@@ -2,31 +2,50 @@
 
 ## What failed
 
-With fe_rst low, ngspice does not find the operating point of gorlet_ia. The feedback node of
-each OTA is held at DC only by R1 (above 1 POhm at tt), while every cap_cmim of the PDK carries
-a 55 mOhm series resistor to an internal node. The Newton iteration fails, gmin and source
-stepping fail, and the fallback transient operating point leaves both outputs at the lower rail.
-Lower gmin (1e-20), tighter abstol, relaxed pivtol and pivrel, nodesets and KLU were all run and
-none converges reliably on the PDK capacitors. The same circuit with ideal capacitors converges
-with gmin = 1e-20. A transient operating point from power-up (optran) was also run, with and
-without a reset pulse on fe_rst, and ends in a wrong state because the charge left on C1 and Cg
-by the start-up decays only with R1 C1.
+In the first cut each feedback node (fbp, fbn) was held at DC only by R1, a zero-bias stack near
+1e-15 S at tt, and met the plus pins of 49 Cg units, each behind the kit's 55 mOhm series
+resistor (18 S). The pivot lost R1 to round-off, the operating point fell back to a transient one
+with the IA outputs at a rail, and transients drifted.
 
-R1 is limited to two pseudo-resistor elements because a string of four or more elements does not
-converge even with reset held.
+## Fixes in gorlet_ia
 
-## Fix
+- Each feedback node meets one plus pin: C1 is six units with their plus plates on the OTA
+  output, and Cg is two 7.35 pF units in opposite orientation.
+- R1 is one hv PMOS (2 um by 1.5 um) whose gate comes from a translinear replica referred to the
+  input pin: a follower on the pin and two diodes, all hv PMOS, at 2 nA (R1 + follower = two
+  diodes, so the thresholds cancel). Because the gate follows the pin, leakage that pulls the
+  feedback node down turns R1 on exponentially instead of saturating it.
+- The input stacks were pairs of diode-connected devices around a middle node that only
+  attoamperes defined; at ss that node was below gmin and the operating point failed even with an
+  ideal R1. Each stack is now one hv PMOS with gate and well on vsh, so no node floats.
+- The reset switch is a T-switch of hv NMOS devices with its middle node held at the pin by a
+  small lv switch; see the note on the reset switch.
+- ngspice's gmin is 1e-16 S in the configuration's [spice] options, more than 1,000 times below
+  the smallest R1 conductance printed by the r1 bench.
 
-The stability and input impedance testbenches solve the operating point with fe_rst held high.
-The switch then closes each OTA as a unity follower, which is the loop that the stability row
-asks for, and the loop keeps the inverting node on the pin as it does in amplification, so the
-input network seen at 50 Hz is the same.
+## Runs
 
-The noise testbench needs the open-reset point and has no fix yet. Its row is open.
+- `signoff sim signoff/gorlet.toml zin --corner tt|ss|ff` at a7e13bd (schematic, reset open,
+  300 mV offset of each sign): no transient fallback at any corner; zin 1,009, 1,428 and
+  728 MOhm at tt, ss and ff.
+- `signoff sim signoff/gorlet.toml r1 --corner tt|ss|ff` at a7e13bd (schematic, 0 and 70 C,
+  offset of each sign): no transient fallback in any of the twelve runs.
 
-## Consequence for R1
+## Still open: the whole chain
 
-Each R1 is therefore two symmetrical hv PMOS elements with L = 40 um, which is beyond the 10 um
-range that the PDK model is validated for. Its small-signal resistance at ff and 70 C is 13.9 TOhm,
-so R1 C1 is 2.8 s there. This is short of the 25 TOhm and 5 s that the architecture asks for in
-its noise budget.
+The noise bench, which instantiates gorlet_afe, still falls back to a transient operating point
+at tt. Scratch copies of its deck at a7e13bd (not committed) showed:
+
+| Copy | Operating point |
+|---|---|
+| as committed | transient fallback, iap 0.274 V, va 0.13 V |
+| without the two comparators | converges, iap 0.301 V, va 0.599 V |
+| without the PGA | converges |
+| without the tap selector, thresholds from sources at L17 and L15 | converges; 3.59 uVrms input noise from 0.5 to 150 Hz |
+| comparators with the tail biased by an ideal source, or with start-up sinks | transient fallback |
+| comparators emptied down to their wire load | transient fallback |
+
+So the self-biased stages of the comparators are not the cause: the failure needs the tap
+selector and the comparators together, and an empty comparator instance (which leaves its input
+node with a capacitor only) breaks it too. The cause is not found yet; the noise, va_noise and
+the other small-signal rows of the chain stay open.
