@@ -6,7 +6,7 @@ CONFIG := signoff/gorlet.toml
 RTL := rtl/lc_ctrl.sv
 BUILD := build
 
-.PHONY: all setup rtl stimulus logic reset test main signoff clean
+.PHONY: all setup rtl stimulus netlists logic reset test main crossings signoff clean
 
 all: rtl stimulus
 
@@ -21,6 +21,12 @@ $(BUILD)/rtl/tb_%.vvp: benches/logic/tb_%.sv $(RTL)
 	$(IVERILOG) -g2012 -o $@ $^
 
 stimulus: tests/cases/ecg_segment.sp
+
+# the IA netlist is written by its script
+netlists: analog/gorlet_ia.sp
+
+analog/gorlet_ia.sp: tools/gorlet_ia_netlist.py
+	$(PYTHON) $< > $@
 
 tests/cases/ecg_segment.sp: tests/cases/ecg_segment.py
 	$(PYTHON) $< > $@
@@ -41,6 +47,10 @@ test: setup all
 # the whole chain on the steep ECG segment at the typical corner
 main: all
 	signoff sim $(CONFIG) main --corner tt
+
+# each block's shortest bench at the corner crossings, into doc/crossings.md (takes about 30 minutes)
+crossings: all
+	$(PYTHON) tools/crossings.py
 
 signoff: all
 	signoff run $(CONFIG)

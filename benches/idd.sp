@@ -1,6 +1,6 @@
 Gorlet idle supply current
 .include $ROOT/analog/gorlet_afe.sp
-.options method=trap xmu=0.3 itl4=100
+.options method=gear itl4=100
 
 * supply brought up from zero, reset released at reset_time
 vdd vdda 0 pwl(0 0 10u {vdd})

@@ -1,7 +1,7 @@
 Gorlet whole chain on the steep ECG segment
 .include $ROOT/analog/gorlet_afe.sp
 .include $ROOT/tests/cases/ecg_segment.sp
-.options method=trap xmu=0.3 itl4=100
+.options method=gear itl4=100
 
 * supply brought up from zero in 10 us: the chain starts as it does at power-up, reset held
 vdd vdda 0 pwl(0 0 10u {vdd})

@@ -1,6 +1,6 @@
 Gorlet whole chain held between levels with square ripple on the supply
 .include $ROOT/analog/gorlet_afe.sp
-.options method=trap xmu=0.3 itl4=100
+.options method=gear itl4=100
 
 * the square's rising edge comes ripple_delay after the start of a clock period, whose rising
 * (sampling) edge is at 5 us, so 5u is in phase with the clock and 0 is inverted

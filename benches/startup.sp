@@ -1,9 +1,7 @@
 Gorlet start-up of the comparators and of the chain from a supply ramp
 .include $ROOT/analog/gorlet_afe.sp
 
-* Gear moves the IA outputs after reset release, so the trapezoidal rule is used. Its damping
-* (xmu) carries the run through the supply ramp, where the undamped rule stops near 2 us.
-.options method=trap xmu=0.3
+.options method=gear
 
 * supply ramp in 10 us, with the 300 mV electrode offset already present
 vdd vdda 0 pwl(0 0 10u {vdd})

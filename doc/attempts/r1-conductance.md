@@ -11,6 +11,7 @@ by the r1 bench. Pins at 0.15, 0.30 and 0.45 V.
 | 3 | lv follower 1/4 um at 16 nA, lv and hv diodes 400 um at 0.3 nA | 2.1e-13 to 3.5e-13 S except 7.3e-13 at ff, 70 C with ideal sources; in place the lv diode sits near zero Vsg and G fell to 6e-15 at ss, 0 C |
 | 4 | attempt 1 in gorlet_ia with its own mirrors (hv NMOS sink reference) | r1 bench at a7e13bd: floor met (least 0.20 pS); greatest 0.64 pS at tt, 70 C, 0.78 pS at ff, 70 C, and 8.25 pS at ss, 0 C with a 0.45 V pin, where the follower's source runs out of headroom |
 | 4b | as 4 with R1 2/2.5 um | G scaled down by 0.6, but the operating point at tt fell back to a transient in three of four runs, so R1 stayed at 1.5 um |
+| 5 | replica deck with ideal sources: follower hv 5/1 um at 0.8 nA, diodes hv 460 um at 0.2 nA, R1 hv 1.25/1 um | the follower node stays at 0.95 V at ss with a 0.45 V pin, but G spans 0.93e-13 to 6.0e-13 S (a factor 5.6 from 0 to 70 C at ff); not taken into the circuit |
 
 ## Analysis
 
