@@ -19,13 +19,27 @@ the held middle node; with it, zin at ff fell to 53 MOhm.
 
 ## Fix
 
-Both devices of the T-switch are hv NMOS (10 um by 0.45 um), whose off current at the feedback
-node is 10 fA at ff, 70 C. zin is then 728 MOhm at ff (zin bench, a7e13bd).
+Both devices of the T-switch are hv NMOS, whose off current at the feedback node is 10 fA or less
+at ff, 70 C. The feedback-side device is 4 um wide and a dummy of 2.5 um on the opposite phase sits
+on the feedback node, because the switch's channel charge at release otherwise steps the IA
+outputs apart. zin is 2,050 MOhm at ff and 4,040 MOhm at tt (zin bench, working tree after
+e599b9b, schematic).
+
+| Feedback-side switch and dummy (um) | IA output step at release, tt, 0.45 V pin | at 0.15 V pin | difference |
+|---|---|---|---|
+| 10 and none | +8.4 mV | +16 mV | 7.5 mV |
+| 10 and 5 | +0.1 mV | +7.0 mV | 6.9 mV |
+| 4 and 2.5 | -0.6 mV | +2.5 mV | 3.1 mV |
+
+The steps were read 300 us after release in a scratch transient of the IA alone (not committed).
+The difference reaches va times the PGA gain, about 37 mV at gain 12 with the present sizes, and
+decays only with the PGA's low corner.
 
 ## What is still missed
 
 An hv NMOS with its gate at 1.08 V barely conducts at a 0.45 V pin at ss and 0 C: 2.3 MOhm for
-10 um (8.3 kOhm at tt). The 5 kOhm target is met only at low pins. The stability of the follower
-in reset at a high pin is therefore not assured; stability_ia stays on the pending list until the
-series-break bench runs in reset. A gate driven above the supply during reset (a bootstrap
-capacitor charged while fe_rst is low) is the next step.
+10 um (8.3 kOhm at tt). The 5 kOhm target is met only at low pins. In reset the differential loop
+of the OTA at the 0.45 V pin then has 37 deg of margin at ss (double injection at the OTA output,
+scratch deck), while every other state and corner has 68 deg or more. A gate driven above the
+supply during reset by a bootstrap capacitor would lower the resistance, but its node has no
+defined DC voltage, so no operating point of the benches could show it.
