@@ -97,21 +97,43 @@ xmscp3 b8 gain3 vcm vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u p
 * current reaches xm or xp, where r2 turns a femtoampere into millivolts
 xmri rstb fe_rst vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrip rstb fe_rst vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmrm xm rstb va va sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrp xp rstb vcm vcm sg13_hv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrm xm rstb va va sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.7 mohm at ss and 0 c; each um more adds 7e-14 s of drain junction beside r2 at 70 c
+xmrp xp rstb vcm vcm sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xmrm, so that their charge at release cancels
 
-* pseudo-resistors r2, one diode-connected device a side
-* a series pair leaves a mid node that only femtoamperes define, and the operating point
-* then fails to converge, so a single long device is used
-xmr2m xm va va va sg13_hv_pmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmr2p xp vcm vcm vcm sg13_hv_pmos w=0.3u l=80u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+* pseudo-resistors r2, gate-biased hv pmos with source and well on the driven side
+xmr2m xm rg va va sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow: its drain junction adds 2e-14 s at 70 c
+xmr2p xp rg vcm vcm sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+
+* r2 gate bias, a translinear loop of hv pmos from vcm:
+* vsg(r2) = vsg(c) - vsg(b) + vsg(d), so i(r2) = s2 sb ic id / (sc sd ib), g about 2e-14 s
+* The gate is referred to vcm, not to va. A gate that follows va saturates r2m whenever xm
+* sits below va, and the operating point of the chain with both comparators then fell back
+* to a transient at ss. With vcm, a 170 mv r peak at va leaves a baseline step of 5 to 7 mv.
+xmrr0 nref ib rr1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ w/l 1/20 of the diode's: 5 nA
+xmrr1 rr1 ib rr2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrr2 rr2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrn1 nref nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ hv: an lv diode falls to 50 mv at ff and 70 c
+xmrn2 nref nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+
+xmrc rc rc vcm vcm sg13_hv_pmos w=140u l=1u ng=14 as=27.2p ad=23.8p ps=165u pd=145u $ wide for a low vsg: rc keeps its sink saturated at ss
+xmrkc0 rc nref rk1 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.25 nA, a twentieth of the reference
+xmrkc1 rk1 nref rk2 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrkc2 rk2 nref rk3 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrkc3 rk3 nref vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrb vss rc rf rf sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmrs0 rf ib rs1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrs1 rs1 ib rs2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrs2 rs2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmrd rg rg rf rf sg13_hv_pmos w=140u l=1u ng=14 as=27.2p ad=23.8p ps=165u pd=145u
+xmrkd rg nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * bias
 xmb ib ib vdda vdda sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xmbt nb ib vdda vdda sg13_lv_pmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmnb nb nb vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xmbn vbn ib vdda vdda sg13_lv_pmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmdn vbn vbn vss vss sg13_lv_nmos w=0.3u l=20u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow diode sets the cascode headroom
+xmdn0 vbn vbn dn1 vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow diode sets the cascode headroom
+xmdn1 dn1 vbn vss vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmbp vbp nb vss vss sg13_lv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmdp vbp vbp vdda vdda sg13_lv_pmos w=0.4u l=10u as=0.136p ad=0.136p ps=1.48u pd=1.48u $ narrow diode sets the cascode headroom
 
@@ -138,7 +160,13 @@ xm8 s8 d7 vss vss sg13_lv_nmos w=1u l=10u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 * load setting the closed-loop bandwidth
 xcl va vss cap_cmim w=30u l=30u
 
-xwxm xm vss cparasitic c=5f
-xwxp xp vss cparasitic c=5f
+* wire loads, estimated
+xwxm xm vss cparasitic c=10f
+xwxp xp vss cparasitic c=10f
+xwb1 b1 vss cparasitic c=2f
+xwb2 b2 vss cparasitic c=3f
+xwb4 b4 vss cparasitic c=5f
+xwb8 b8 vss cparasitic c=8f
+xwrg rg vss cparasitic c=3f
 xwtail tail vss cparasitic c=5f
 .ends gorlet_pga

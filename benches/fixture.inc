@@ -2,9 +2,8 @@
 rvcm vcm_source vcm 2k
 iibias vdda ibias {ibias}
 
-* electrodes, +offset on inp's half cell and -offset on inn's; the bench puts its signals from
-* hcp_mid to hcp and from hcn_mid to hcn
-.param offset=0.15
+* electrodes, +offset on inp's half cell and -offset on inn's (the bench sets offset); the bench
+* puts its signals from hcp_mid to hcp and from hcn_mid to hcn
 vhcp hcp_mid body {offset}
 rep hcp inp 1meg noisy=0
 cep hcp inp 10n

@@ -4,6 +4,7 @@ Gorlet chain gain at 10 Hz, PGA at 12, reset open
 
 vdda vdda 0 {vdd}
 vvcm vcm_source 0 {vcm}
+.param offset=0.15
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/static.inc
 

@@ -7,6 +7,7 @@ Gorlet chain supply and common-mode rejection at 50 Hz, PGA at 12, reset open
 
 vdda vdda 0 dc {vdd} ac {supply}
 vvcm vcm_source 0 {vcm}
+.param offset=0.15
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/static.inc
 

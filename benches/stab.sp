@@ -2,7 +2,10 @@ gorlet loop stability of the ia, the pga and the shield follower
 
 * pga state and the stimulus of each run, set by the control section
 .param pga_reset=1 minimum_gain=1
-.param positive_stimulus=0 negative_stimulus=0 shield_stimulus=0 pga_stimulus=0
+.param shield_stimulus=0 pga_stimulus=0
+
+* ia state and its double injection at the ota outputs, set by the control section
+.param ia_reset=1 ia_mode=1 ia_probe=0 ia_current=0
 
 * references and supply
 vdda vdda 0 {vdd}
@@ -16,17 +19,18 @@ rer vsh body 1meg
 cer vsh body 10n
 
 * electrodes with 300 mV offset, a test signal on each in turn
-vhcp hcp body dc 0.15 ac {positive_stimulus}
+vhcp hcp body dc 0.15
 rep hcp inp 1meg
 cep hcp inp 10n
-vhcn hcn body dc -0.15 ac {negative_stimulus}
+vhcn hcn body dc -0.15
 ren hcn inn 1meg
 cen hcn inn 10n
 
 * logic pins through 1k
 * The ia stays in reset in every run because its operating point does not converge
 * with R1 alone. The pga reset and the gain code are driven on their own.
-ria_reset vdda ia_reset 1k
+via_reset ia_reset_source 0 {vdd*ia_reset}
+ria_reset ia_reset_source ia_reset 1k
 vpga_reset pga_reset_source 0 {vdd*pga_reset}
 rpga_reset pga_reset_source pga_reset 1k
 vgain0 gain0_source 0 {vdd*(1-minimum_gain)}
@@ -60,7 +64,7 @@ rcl4 cl4 0 1k
 * the blocks of gorlet_afe, with the two reset pins apart
 xbias ibias ib_ia ib_pga ib_sh ib_lad vdda 0 gorlet_bias
 xshield vcm vdiv vsh ib_sh vdda 0 gorlet_shield
-xia inp inn vsh iap ian ia_reset ib_ia vdda 0 gorlet_ia
+xia inp inn vsh iap ian ia_reset ib_ia vdda 0 gorlet_ia probe_p={ia_probe} probe_n={ia_mode*ia_probe}
 xpga iap ian vcm va gain0 gain1 gain2 gain3 pga_reset ib_pga vdda 0 gorlet_pga
 xladder vcm vdiv l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 + l16 l17 l18 l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31 ib_lad vdda 0 gorlet_ladder
@@ -83,54 +87,154 @@ xwvdiv vdiv 0 cparasitic c=10f
 ishield 0 vdiv dc 0 ac {shield_stimulus}
 ipga 0 xpga.xp dc 0 ac {pga_stimulus}
 
-* dc holds
-* The pga inputs and the mid nodes of each r1 are defined only by femtoamperes through
-* pseudo-resistors, and the operating point then fails for some runs. Each is tied at dc
-* to the node where the reset switches leave it, by an inductor whose reactance at 1 Hz
-* is far above the pseudo-resistors.
-lhold_xm va xpga.xm 1e15
-lhold_xp vcm xpga.xp 1e15
-lhold_p0 iap xia.r1mp0 1e15
-lhold_p1 iap xia.r1p1 1e15
-lhold_p2 iap xia.r1mp1 1e15
-lhold_n0 ian xia.r1mn0 1e15
-lhold_n1 ian xia.r1n1 1e15
-lhold_n2 ian xia.r1mn1 1e15
+* current injections at the ia's loop-gain probes (the ota side of each probe is iap or ian)
+iinjp 0 xia.iapf dc 0 ac {ia_current}
+iinjn 0 xia.ianf dc 0 ac {ia_current} {90-90*ia_mode}
 
-* Each feedback loop closes inside its block, so no series probe can be placed from here.
-* Each amplifier is driven at its non-inverting input in closed loop, and the loop gain
-* is T = v(inverting)/(v(non-inverting) - v(inverting)). This holds for a differential
-* amplifier whose inverting input is reached only through the feedback network. It reads
-* the pga and the shield within a degree of a series break. It reads the ia about 10 degrees
-* high, because its input pair couples the test signal into the feedback node through the
-* common source.
+* The ia's loop gain comes from double injection at the probe between each ota output and its
+* feedback network: T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv from a voltage at the probe and Ti
+* from a current beside it. Both otas are injected at once, in phase for the common-mode loop
+* and in antiphase for the differential one. The pga and the shield are driven at their
+* non-inverting inputs in closed loop, and read as T = v(inverting)/(v(non-inverting) -
+* v(inverting)), which holds for an amplifier whose inverting input is reached only through
+* its feedback network. The pga stays in reset while the ia is measured; its input capacitors
+* load the ia alike in both states.
 .control
 define margin(loop) 180 + 180/pi*cph(loop)
 
-* ia amplifier p, ia amplifier n, then the shield
-alterparam positive_stimulus = 1
+* ia in reset and with reset open, common-mode and differential, each ota; these are the
+* first eight analyses, so each voltage run is plot ac1, ac3, ac5 or ac7; the phase is taken
+* relative to its value at 10 Hz, where the loop gain is real and positive
+* ia reset common
+alterparam ia_reset = 1
+alterparam ia_mode = 1
+alterparam ia_probe = 1
+alterparam ia_current = 0
 reset
-ac dec 50 1 100meg
-let loop_p = v(xia.fbp)/(v(inp) - v(xia.fbp))
+ac dec 40 10 100meg
+let voltage_p = -v(iap)/v(xia.iapf)
+let voltage_n = -v(ian)/v(xia.ianf)
+alterparam ia_probe = 0
+alterparam ia_current = 1
+reset
+ac dec 40 10 100meg
+let current_p = i(v.xia.vlgp)/(1 + i(v.xia.vlgp))
+let current_n = i(v.xia.vlgn)/(1 + i(v.xia.vlgn))
+let loop_p = (ac1.voltage_p*current_p - 1)/(ac1.voltage_p + current_p + 2)
+let loop_n = (ac1.voltage_n*current_n - 1)/(ac1.voltage_n + current_n + 2)
 let magnitude_p = vdb(loop_p)
-let curve_p = margin(loop_p)
-meas ac unity_p when magnitude_p=0 fall=1 > /dev/null
-meas ac margin_p find curve_p at=unity_p > /dev/null
-set pm_ia = "$&margin_p"
-
-alterparam positive_stimulus = 0
-alterparam negative_stimulus = 1
-reset
-ac dec 50 1 100meg
-let loop_n = v(xia.fbn)/(v(inn) - v(xia.fbn))
 let magnitude_n = vdb(loop_n)
-let curve_n = margin(loop_n)
-meas ac unity_n when magnitude_n=0 fall=1 > /dev/null
-meas ac margin_n find curve_n at=unity_n > /dev/null
-let worst = min($pm_ia, margin_n)
-set pm_ia = "$&worst"
+let phase_p = 180/pi*cph(loop_p)
+let phase_n = 180/pi*cph(loop_n)
+let curve_p = 180 + phase_p - 360*floor(phase_p[0]/360 + 0.5)
+let curve_n = 180 + phase_n - 360*floor(phase_n[0]/360 + 0.5)
+meas ac unity_reset_common_p when magnitude_p=0 fall=1 > /dev/null
+meas ac margin_reset_common_p find curve_p at=unity_reset_common_p > /dev/null
+meas ac unity_reset_common_n when magnitude_n=0 fall=1 > /dev/null
+meas ac margin_reset_common_n find curve_n at=unity_reset_common_n > /dev/null
+echo "ia reset common: $&margin_reset_common_p deg at $&unity_reset_common_p Hz (p), $&margin_reset_common_n deg at $&unity_reset_common_n Hz (n)"
+set pm_reset_common_p = "$&margin_reset_common_p"
+set pm_reset_common_n = "$&margin_reset_common_n"
 
-alterparam negative_stimulus = 0
+* ia reset differential
+alterparam ia_reset = 1
+alterparam ia_mode = -1
+alterparam ia_probe = 1
+alterparam ia_current = 0
+reset
+ac dec 40 10 100meg
+let voltage_p = -v(iap)/v(xia.iapf)
+let voltage_n = -v(ian)/v(xia.ianf)
+alterparam ia_probe = 0
+alterparam ia_current = 1
+reset
+ac dec 40 10 100meg
+let current_p = i(v.xia.vlgp)/(1 + i(v.xia.vlgp))
+let current_n = i(v.xia.vlgn)/(-1 + i(v.xia.vlgn))
+let loop_p = (ac3.voltage_p*current_p - 1)/(ac3.voltage_p + current_p + 2)
+let loop_n = (ac3.voltage_n*current_n - 1)/(ac3.voltage_n + current_n + 2)
+let magnitude_p = vdb(loop_p)
+let magnitude_n = vdb(loop_n)
+let phase_p = 180/pi*cph(loop_p)
+let phase_n = 180/pi*cph(loop_n)
+let curve_p = 180 + phase_p - 360*floor(phase_p[0]/360 + 0.5)
+let curve_n = 180 + phase_n - 360*floor(phase_n[0]/360 + 0.5)
+meas ac unity_reset_differential_p when magnitude_p=0 fall=1 > /dev/null
+meas ac margin_reset_differential_p find curve_p at=unity_reset_differential_p > /dev/null
+meas ac unity_reset_differential_n when magnitude_n=0 fall=1 > /dev/null
+meas ac margin_reset_differential_n find curve_n at=unity_reset_differential_n > /dev/null
+echo "ia reset differential: $&margin_reset_differential_p deg at $&unity_reset_differential_p Hz (p), $&margin_reset_differential_n deg at $&unity_reset_differential_n Hz (n)"
+set pm_reset_differential_p = "$&margin_reset_differential_p"
+set pm_reset_differential_n = "$&margin_reset_differential_n"
+
+* ia open common
+alterparam ia_reset = 0
+alterparam ia_mode = 1
+alterparam ia_probe = 1
+alterparam ia_current = 0
+reset
+ac dec 40 10 100meg
+let voltage_p = -v(iap)/v(xia.iapf)
+let voltage_n = -v(ian)/v(xia.ianf)
+alterparam ia_probe = 0
+alterparam ia_current = 1
+reset
+ac dec 40 10 100meg
+let current_p = i(v.xia.vlgp)/(1 + i(v.xia.vlgp))
+let current_n = i(v.xia.vlgn)/(1 + i(v.xia.vlgn))
+let loop_p = (ac5.voltage_p*current_p - 1)/(ac5.voltage_p + current_p + 2)
+let loop_n = (ac5.voltage_n*current_n - 1)/(ac5.voltage_n + current_n + 2)
+let magnitude_p = vdb(loop_p)
+let magnitude_n = vdb(loop_n)
+let phase_p = 180/pi*cph(loop_p)
+let phase_n = 180/pi*cph(loop_n)
+let curve_p = 180 + phase_p - 360*floor(phase_p[0]/360 + 0.5)
+let curve_n = 180 + phase_n - 360*floor(phase_n[0]/360 + 0.5)
+meas ac unity_open_common_p when magnitude_p=0 fall=1 > /dev/null
+meas ac margin_open_common_p find curve_p at=unity_open_common_p > /dev/null
+meas ac unity_open_common_n when magnitude_n=0 fall=1 > /dev/null
+meas ac margin_open_common_n find curve_n at=unity_open_common_n > /dev/null
+echo "ia open common: $&margin_open_common_p deg at $&unity_open_common_p Hz (p), $&margin_open_common_n deg at $&unity_open_common_n Hz (n)"
+set pm_open_common_p = "$&margin_open_common_p"
+set pm_open_common_n = "$&margin_open_common_n"
+
+* ia open differential
+alterparam ia_reset = 0
+alterparam ia_mode = -1
+alterparam ia_probe = 1
+alterparam ia_current = 0
+reset
+ac dec 40 10 100meg
+let voltage_p = -v(iap)/v(xia.iapf)
+let voltage_n = -v(ian)/v(xia.ianf)
+alterparam ia_probe = 0
+alterparam ia_current = 1
+reset
+ac dec 40 10 100meg
+let current_p = i(v.xia.vlgp)/(1 + i(v.xia.vlgp))
+let current_n = i(v.xia.vlgn)/(-1 + i(v.xia.vlgn))
+let loop_p = (ac7.voltage_p*current_p - 1)/(ac7.voltage_p + current_p + 2)
+let loop_n = (ac7.voltage_n*current_n - 1)/(ac7.voltage_n + current_n + 2)
+let magnitude_p = vdb(loop_p)
+let magnitude_n = vdb(loop_n)
+let phase_p = 180/pi*cph(loop_p)
+let phase_n = 180/pi*cph(loop_n)
+let curve_p = 180 + phase_p - 360*floor(phase_p[0]/360 + 0.5)
+let curve_n = 180 + phase_n - 360*floor(phase_n[0]/360 + 0.5)
+meas ac unity_open_differential_p when magnitude_p=0 fall=1 > /dev/null
+meas ac margin_open_differential_p find curve_p at=unity_open_differential_p > /dev/null
+meas ac unity_open_differential_n when magnitude_n=0 fall=1 > /dev/null
+meas ac margin_open_differential_n find curve_n at=unity_open_differential_n > /dev/null
+echo "ia open differential: $&margin_open_differential_p deg at $&unity_open_differential_p Hz (p), $&margin_open_differential_n deg at $&unity_open_differential_n Hz (n)"
+set pm_open_differential_p = "$&margin_open_differential_p"
+set pm_open_differential_n = "$&margin_open_differential_n"
+let worst_ia = min(min($pm_reset_common_p, $pm_reset_common_n), min($pm_reset_differential_p, $pm_reset_differential_n))
+let worst_ia = min(worst_ia, min(min($pm_open_common_p, $pm_open_common_n), min($pm_open_differential_p, $pm_open_differential_n)))
+set pm_ia = "$&worst_ia"
+
+alterparam ia_reset = 1
+alterparam ia_probe = 0
+alterparam ia_current = 0
 alterparam shield_stimulus = 1
 reset
 ac dec 50 1 100meg
@@ -141,25 +245,41 @@ meas ac unity_shield when magnitude_shield=0 fall=1 > /dev/null
 meas ac margin_shield find curve_shield at=unity_shield > /dev/null
 set pm_shield = "$&margin_shield"
 
-* pga in reset at the gain 1.5 code (3), in reset at the gain 12 code (2), amplifying at 1.5 (1)
+* pga in reset at the gain 1.5 code, in reset at the gain 12 code, then amplifying at 1.5
 alterparam shield_stimulus = 0
 alterparam pga_stimulus = 1
-set pm_pga = 360
-foreach state 3 2 1
-  let reset_state = floor($state/2)
-  let minimum_gain_state = $state - 2*reset_state
-  alterparam pga_reset = $&reset_state
-  alterparam minimum_gain = $&minimum_gain_state
-  reset
-  ac dec 50 1 100meg
-  let loop_pga = v(xpga.xm)/(v(xpga.xp) - v(xpga.xm))
-  let magnitude_pga = vdb(loop_pga)
-  let curve_pga = margin(loop_pga)
-  meas ac unity_pga when magnitude_pga=0 fall=1 > /dev/null
-  meas ac margin_pga find curve_pga at=unity_pga > /dev/null
-  let worst = min($pm_pga, margin_pga)
-  set pm_pga = "$&worst"
-end
+alterparam pga_reset = 1
+alterparam minimum_gain = 1
+reset
+ac dec 50 1 100meg
+let loop_reset_low_gain = v(xpga.xm)/(v(xpga.xp) - v(xpga.xm))
+let magnitude_reset_low_gain = vdb(loop_reset_low_gain)
+let curve_reset_low_gain = margin(loop_reset_low_gain)
+meas ac unity_reset_low_gain when magnitude_reset_low_gain=0 fall=1 > /dev/null
+meas ac margin_reset_low_gain find curve_reset_low_gain at=unity_reset_low_gain > /dev/null
+set pm_reset_low_gain = "$&margin_reset_low_gain"
+
+alterparam minimum_gain = 0
+reset
+ac dec 50 1 100meg
+let loop_reset_high_gain = v(xpga.xm)/(v(xpga.xp) - v(xpga.xm))
+let magnitude_reset_high_gain = vdb(loop_reset_high_gain)
+let curve_reset_high_gain = margin(loop_reset_high_gain)
+meas ac unity_reset_high_gain when magnitude_reset_high_gain=0 fall=1 > /dev/null
+meas ac margin_reset_high_gain find curve_reset_high_gain at=unity_reset_high_gain > /dev/null
+set pm_reset_high_gain = "$&margin_reset_high_gain"
+
+alterparam pga_reset = 0
+alterparam minimum_gain = 1
+reset
+ac dec 50 1 100meg
+let loop_amplifying = v(xpga.xm)/(v(xpga.xp) - v(xpga.xm))
+let magnitude_amplifying = vdb(loop_amplifying)
+let curve_amplifying = margin(loop_amplifying)
+meas ac unity_amplifying when magnitude_amplifying=0 fall=1 > /dev/null
+meas ac margin_amplifying find curve_amplifying at=unity_amplifying > /dev/null
+let worst_pga = min(min($pm_reset_low_gain, $pm_reset_high_gain), margin_amplifying)
+set pm_pga = "$&worst_pga"
 
 echo "pm_ia_deg = $pm_ia"
 echo "pm_pga_deg = $pm_pga"
