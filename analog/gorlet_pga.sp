@@ -101,31 +101,36 @@ xmrm xm rstb va va sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 xmrp xp rstb vcm vcm sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xmrm, so that their charge at release cancels
 
 * pseudo-resistors r2, gate-biased hv pmos with source and well on the driven side
-xmr2m xm rg va va sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ narrow: its drain junction adds 2e-14 s at 70 c
-xmr2p xp rg vcm vcm sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmr2m xm gm va va sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ about 3e-14 s; its gate follows xm
+xmr2p xp gp vcm vcm sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as xmr2m, its gate follows xp
 
-* r2 gate bias, a translinear loop of hv pmos from vcm:
-* vsg(r2) = vsg(c) - vsg(b) + vsg(d), so i(r2) = s2 sb ic id / (sc sd ib), g about 2e-14 s
-* The gate is referred to vcm, not to va. A gate that follows va saturates r2m whenever xm
-* sits below va, and the operating point of the chain with both comparators then fell back
-* to a transient at ss. With vcm, a 170 mv r peak at va leaves a baseline step of 5 to 7 mv.
+* r2 gate bias, one translinear loop of hv pmos a side, referred to the node that r2 holds:
+* vsg(r2) + vsg(b) = vsg(c) + vsg(d), so the thresholds cancel and g follows ic id / ib.
+* Referred to xm and xp, r2 conducts exponentially when the node is pulled away from the
+* driven side, which keeps the dc loop closed while the solver steps gmin.
 xmrr0 nref ib rr1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ w/l 1/20 of the diode's: 5 nA
 xmrr1 rr1 ib rr2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrr2 rr2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrn1 nref nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ hv: an lv diode falls to 50 mv at ff and 70 c
 xmrn2 nref nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
-xmrc rc rc vcm vcm sg13_hv_pmos w=140u l=1u ng=14 as=27.2p ad=23.8p ps=165u pd=145u $ wide for a low vsg: rc keeps its sink saturated at ss
-xmrkc0 rc nref rk1 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 0.25 nA, a twentieth of the reference
-xmrkc1 rk1 nref rk2 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrkc2 rk2 nref rk3 vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrkc3 rk3 nref vss vss sg13_hv_nmos w=0.5u l=10u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrb vss rc rf rf sg13_hv_pmos w=1u l=2u as=0.34p ad=0.34p ps=2.68u pd=2.68u
-xmrs0 rf ib rs1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrs1 rs1 ib rs2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrs2 rs2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmrd rg rg rf rf sg13_hv_pmos w=140u l=1u ng=14 as=27.2p ad=23.8p ps=165u pd=145u
-xmrkd rg nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+* r2 gate bias, xm side
+xmysm0 ym ib ysm1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 5 nA into the follower node
+xmysm1 ysm1 ib ysm2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmysm2 ysm2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmybm vss xm ym ym sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ follower on xm, 2.5 nA, hv like r2
+xmycm zm zm ym ym sg13_hv_pmos w=140u l=1u ng=14 as=25.5p ad=23.8p ps=160u pd=149u $ diode at 2.5 nA, weak inversion
+xmydm gm gm zm zm sg13_hv_pmos w=140u l=1u ng=14 as=25.5p ad=23.8p ps=160u pd=149u
+xmykm gm nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2.5 nA, half the reference
+
+* r2 gate bias, xp side
+xmysp0 yp ib ysp1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 5 nA into the follower node
+xmysp1 ysp1 ib ysp2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmysp2 ysp2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmybp vss xp yp yp sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ follower on xp, 2.5 nA, hv like r2
+xmycp zp zp yp yp sg13_hv_pmos w=140u l=1u ng=14 as=25.5p ad=23.8p ps=160u pd=149u $ diode at 2.5 nA, weak inversion
+xmydp gp gp zp zp sg13_hv_pmos w=140u l=1u ng=14 as=25.5p ad=23.8p ps=160u pd=149u
+xmykp gp nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2.5 nA, half the reference
 
 * bias
 xmb ib ib vdda vdda sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u
@@ -167,6 +172,7 @@ xwb1 b1 vss cparasitic c=2f
 xwb2 b2 vss cparasitic c=3f
 xwb4 b4 vss cparasitic c=5f
 xwb8 b8 vss cparasitic c=8f
-xwrg rg vss cparasitic c=3f
+xwgm gm vss cparasitic c=3f
+xwgp gp vss cparasitic c=3f
 xwtail tail vss cparasitic c=5f
 .ends gorlet_pga
