@@ -22,7 +22,8 @@ WINDOW = 0.045
 SOURCE_EDGE = 1e-6
 CAL_CODE = 16
 MID_CODE = 8
-TAPS = (0, 16, 31)
+# the ladder's error over mismatch may peak between the ends
+TAPS = (0, 8, 16, 24, 31)
 BLOCKS = ("gorlet_bias", "gorlet_shield", "gorlet_ladder", "gorlet_tapsel", "gorlet_cmp")
 TRIM_PINS = ("trim_hi", "trim_lo")
 SIGNALS = ("va", "cmp_hi", "cmp_lo", "l0", "l1", "l30", "l31")

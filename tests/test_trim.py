@@ -137,6 +137,26 @@ def test_figures_pick_the_worst_tap_and_side():
     assert result["code_hi"] == 7 and result["code_lo"] == 9
 
 
+def test_figures_find_the_worst_between_the_ends():
+    vcm = 0.6
+    assert trim.TAPS == (0, 8, 16, 24, 31)
+    for inner, other in ((8, 24), (24, 8)):
+        flips = {}
+        for side in ("hi", "lo"):
+            for tap in trim.TAPS:
+                flips[(side, "after", tap)] = trim.level(tap, vcm)
+                flips[(side, "before", tap)] = trim.level(tap, vcm)
+            flips[(side, "code0", 16)] = vcm + 0.021
+            flips[(side, "code7", 16)] = vcm + 0.0015
+            flips[(side, "code15", 16)] = vcm - 0.021
+        flips[("hi", "after", inner)] -= 3.1e-3
+        flips[("lo", "after", other)] += 1.2e-3
+        flips[("lo", "after", 31)] += 0.5e-3
+        result = trim.figures(flips, vcm, 7, 8)
+        assert result["err_after_mv"] == pytest.approx(3.1)
+        assert result["err_before_mv"] == pytest.approx(0.0, abs=1e-9)
+
+
 def test_simulate_failure_raises(tmp_path, monkeypatch):
     class Result:
         returncode = 0

@@ -31,21 +31,21 @@ with the IA outputs at a rail, and transients drifted.
 - `signoff sim signoff/gorlet.toml r1 --corner tt|ss|ff` at a7e13bd (schematic, 0 and 70 C,
   offset of each sign): no transient fallback in any of the twelve runs.
 
-## Still open: the whole chain
+## The whole chain
 
-The noise bench, which instantiates gorlet_afe, still falls back to a transient operating point
-at tt. Scratch copies of its deck at a7e13bd (not committed) showed:
+With the IA alone converging, the noise bench on gorlet_afe still fell back to a transient
+operating point at tt. Scratch copies of its deck (not committed) narrowed it down:
 
 | Copy | Operating point |
 |---|---|
-| as committed | transient fallback, iap 0.274 V, va 0.13 V |
-| without the two comparators | converges, iap 0.301 V, va 0.599 V |
-| without the PGA | converges |
-| without the tap selector, thresholds from sources at L17 and L15 | converges; 3.59 uVrms input noise from 0.5 to 150 Hz |
-| comparators with the tail biased by an ideal source, or with start-up sinks | transient fallback |
-| comparators emptied down to their wire load | transient fallback |
+| as committed at a7e13bd | transient fallback, iap 0.274 V, va 0.13 V |
+| without the two comparators, or without the tap selector, or without the PGA | converges |
+| comparators emptied down to their wire load, or with an ideal tail source | transient fallback |
+| PGA reset held, IA reset open | converges |
+| IA reset held, PGA reset open (stab bench) | converges |
+| both open, nodesets from a converged copy | converges, 3.12 uVrms |
 
-So the self-biased stages of the comparators are not the cause: the failure needs the tap
-selector and the comparators together, and an empty comparator instance (which leaves its input
-node with a capacitor only) breaks it too. The cause is not found yet; the noise, va_noise and
-the other small-signal rows of the chain stay open.
+So the self-biased stages of the comparators were not the cause: the solution existed, and
+ngspice's gmin stepping lost it when both resets were open. The PGA's R2 then saturated while xp
+and xm were pulled low (see the note on the PGA operating point). With each R2 gate following the
+node that R2 holds, the noise bench finds a true operating point at tt, ss and ff (1a7d460).
