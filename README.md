@@ -27,8 +27,10 @@ inn --+-- stack -- vsh            fe_rst shorts R1 and R2 <-----+ code_hi, code_
 | gorlet_afe | `analog/gorlet_afe.sp` | the macro's top level, with estimated wire loads |
 | lc_ctrl | `rtl/lc_ctrl.sv` | level pointer, synchronisers, two-edge acceptance, REQ and DIR, reset, cal |
 
-All circuits are first cuts on the schematic. No block is drawn yet, and the real-number model,
-the OpenROAD flow of lc_ctrl and the baseline stabiliser are not built. The datasheet
+All circuits are on the schematic. No block is drawn yet, and the real-number model, the OpenROAD
+flow of lc_ctrl and the baseline stabiliser are not built. The IA netlist is written by
+`tools/gorlet_ia_netlist.py` (`make netlists`), and `make crossings` runs each block's shortest
+bench at the corner crossings into `doc/crossings.md`. The datasheet
 (`doc/datasheet.md`) gives the pins, the operation and the trim procedure, and the design notes in
 `doc/notes/` record each design failure met so far.
 
@@ -42,39 +44,39 @@ project is not signed off yet, and what is still open stands in `signoff/pending
     make main     # the whole chain on the steep ECG segment at the typical corner
 
 `make signoff` runs `signoff run signoff/gorlet.toml`, every bench at every corner, which is what
-CI (`.ci/run`) does after `make test`. On a clean clone on 8 cores CI takes about 27 minutes and
+CI (`.ci/run`) does after `make test`. On a clean clone on 8 cores CI takes about 55 minutes (the pending list tracks this) and
 ends with SIGNOFF OPEN: every failing row stands in the pending list.
 
 ## Results
 
-Figures at the typical corner (tt, 1.2 V, 27 C), with the slow and fast corners in parentheses,
-all from the schematic. The main bench's figures (track, crossings, lsb) come from
-`signoff sim signoff/gorlet.toml main --corner C` runs of this version at each corner, and the
-others from a `signoff run signoff/gorlet.toml` of the version before, whose benches other than
-main are the same. Rows marked pending stand in `signoff/pending` with their reason.
+Figures on the schematic at tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V,
+70 C, bcs passives), from `signoff run signoff/gorlet.toml` at 1a7d460 unless marked. The
+comparator rows (threshold, trim spans, delays) come from `signoff sim` runs of the trim and
+delay benches at 0ec80e3, where the comparator's trim changed. Rows marked pending stand in
+`signoff/pending` with their reason. The datasheet (`doc/datasheet.md`) has not been brought up
+to these figures yet.
 
-| Row | Figure | Limit | tt (other corners), schematic | Bench | Status |
+| Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| noise | input-referred noise, 0.5 to 150 Hz | at most 3 uVrms | no figure | noise | pending: the operating point with reset open does not converge, so .noise has no bias point |
-| zin | input impedance at 50 Hz, 300 mV offset | at least 500 MOhm | 10,853 MOhm (ss 999, ff 10,498) | zin | met |
-| gain | gain at 10 Hz, PGA at 12 | 54.56 to 56.56 dB | 55.41 dB | gain | met at tt; pending: no figure at ss and ff |
-| psrr | input-referred PSRR at 50 Hz | at least 60 dB | 63.0 dB | psrr | met at tt; pending: no figure at ss and ff |
-| ripple | false REQ in 2 ms with 50 mVpp supply ripple | 0 | 11 | ripple | pending: va walks out of its window with the transient drift of the IA outputs, so the count is not a ripple figure |
-| threshold | threshold error after trim, 16 samples | at most 4 mV | 2.94 mV (ss 2.81, ff 5.1) | trim | pending: 4 of 16 samples above 4 mV at ff |
-| supply | analog supply current | at most 13 uA | 6.25 uA | idd | met |
-| track_typical | tracking error on the steep segment | at most 2 LSB | 1.81 LSB | main | met |
-| track | the same at every corner | at most 2 LSB | 1.81 LSB (ss 1.74, ff 1.83) | main | met |
-| crossings | levels crossed each way | at least 8 | 5 (ss 6, ff 6) | main | pending: the transient drift of the IA outputs costs levels of the upswing |
-| stability_ia | IA loop phase margin | at least 60 deg | 87.0 deg (ss 80.0, ff 63.5) | stab | met; the bench reads about 10 deg above a series break |
-| stability_pga | PGA loop phase margin | at least 60 deg | 83.4 deg (ss 1.2, ff 85.2) | stab | pending at ss |
-| stability_shield | shield follower phase margin | at least 60 deg | 131.3 deg | stab | met |
-| startup | comparator start-up | at most 50 us | 37.5 us (ss 28.7, ff 25.8) | startup | met |
-| lsb | ladder step | 14.7 to 15.3 mV | 15.00 mV (ss 14.99, ff 14.98) | main | met |
-| cmp_delay_l0, cmp_delay_l31 | comparator delay, 5 mV overdrive, supply 25 mV low | at most 2 us | 1.38 and 0.81 us (ss 1.98 and 1.08) | delay | met |
-| trim_span_hi, trim_span_lo | trim reach, 16 samples | at least 20 mV | 21.6 and 21.6 mV (ss 19.5, ff 23.7) | trim | pending at ss |
-| chain_startup | va settled after power-up | at most 640 us | no figure | startup | pending: va leaves VCM after release with the transient drift of the IA outputs |
-| va_noise | whole-band noise at va | at most 2.5 mVrms | no figure | noise | pending, as noise |
-| psrr_mismatch | PSRR over 4 mismatch samples | at least 60 dB | 62.3 dB (sample 1 no figure) | psrr | pending |
-| cmrr (stretch) | CMRR at 50 Hz, 16 samples | at least 80 dB | 47.5 dB | cmrr | missed: the IA's common-mode gain is 3.9, not 1 |
-| logic_bench, logic_reset | Icarus benches of lc_ctrl | 0 failures, 0 unknown outputs | 0 and 0 | logic, reset | met |
-| model, setup_slack, hold_slack, route | model and flow rows |  | not built |  | pending |
+| noise, 0.5 to 150 Hz | at most 3 uVrms | 3.16 | 8.61 | 3.60 | pending |
+| va_noise | at most 2.5 mVrms | 2.90 | 2.13 | 3.23 | pending |
+| zin, 50 Hz, reset open | at least 500 MOhm | 4,042 | 4,488 | 2,050 | met |
+| gain, 10 Hz, PGA at 12 | 54.56 to 56.56 dB | 55.34 | 33.9 (fallback) | 54.34 | pending |
+| psrr, 50 Hz | at least 60 dB | 90.4 | 51.2 (fallback) | 81.2 | pending |
+| stability_ia | at least 60 deg | 95.0 | 37.2 | 97.6 | pending |
+| stability_pga | at least 60 deg | 85.6 | 78.9 | 86.0 | met |
+| stability_shield | at least 60 deg | 131.3 | 127.6 | 138.1 | met |
+| r1_floor, r1_ceiling | 0.1 to 0.45 pS | 0.33 to 0.83 | 0.20 to 8.1 | 0.37 to 0.78 | ceiling pending |
+| supply | at most 13 uA | 6.10 | | | met |
+| track_typical | at most 2 LSB | 1.64 | | | met |
+| threshold (0ec80e3) | at most 4 mV | 2.36 | 2.40 | 2.39 | met |
+| trim_span_hi/lo (0ec80e3) | at least 20 mV | 22.0 | 21.7 | 22.4 | met |
+| cmp_delay_l0/l31 (0ec80e3) | at most 2 us | 1.10/0.85 | 1.75/1.17 | 0.55/0.51 | met |
+| startup | at most 50 us | 21.9 | 28.9 | 25.8 | met |
+| ripple | no REQ | 0 | 1 | 3 | pending |
+| low_corner (stretch), 70 C | at most 0.5 Hz | 0.81 | 4.05 | 0.68 | missed |
+
+The IA's loop gain is read by double injection at a probe between each OTA output and its
+feedback network, with reset held and open, in common and differential mode; the figure is the
+least of the eight margins. The noise bench prints each device's share of the input noise in its
+log.
