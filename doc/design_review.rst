@@ -30,7 +30,7 @@ entry says so and the item stands in the pending list.
      - serious
      - One current through all 31 segments. A second OTA drives the L0 sink so that L16 sits
        at VCM.
-     - threshold row at L0, L16 and L31 over 16 mismatch samples.
+     - threshold row at L0, L8, L16, L24 and L31 over 16 mismatch samples.
    * - R3
      - A complementary self-biased comparator starves at ss, 1.08 V, 0 C with a tap of 0.84 V,
        its delay exceeds 100 us and the pointer runs away.

@@ -76,7 +76,7 @@ held at every supply and temperature afterwards.
 
 In cal mode each comparator adds half a trim step, so the first flipping code leaves at most half
 a step of error. The trim bench runs this procedure on each of 16 fixed-seed mismatch samples,
-then ramps va through L0, L16 and L31 at the corner with the codes held and reports the threshold
+then ramps va through L0, L8, L16, L24 and L31 at the corner with the codes held and reports the threshold
 error before and after trim and each comparator's trim span.
 
 ## Characteristics
