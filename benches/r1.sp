@@ -6,33 +6,7 @@ gorlet ia, conductance of R1 at the operating point with reset open
 * draws no current from the IA. Its size is R1's in analog/gorlet_ia.sp.
 
 .param off=0.15
-
-* references and supply
-vdda vdda 0 {vdd}
-vvcm vcm_source 0 {vcm}
-rvcm vcm_source vcm 5k
-iibias vdda ibias {ibias}
-xbias ibias ib_ia ib_pga ib_sh ib_lad vdda 0 gorlet_bias
-xshield vcm vdiv vsh ib_sh vdda 0 gorlet_shield
-cpga ib_pga 0 1p
-clad ib_lad 0 1p
-
-* electrodes with the offset split over both half cells
-rer vsh body 1meg
-cer vsh body 10n
-vhcp hcp body dc {off}
-rep hcp inp 1meg
-cep hcp inp 10n
-vhcn hcn body dc {-off}
-ren hcn inn 1meg
-cen hcn inn 10n
-
-* reset open, pga input load
-rrst fe_rst 0 1k
-xlp iap 0 cap_cmim w=20u l=20u
-xln ian 0 cap_cmim w=20u l=20u
-
-xia inp inn vsh iap ian fe_rst ib_ia vdda 0 gorlet_ia
+.include $ROOT/benches/ia_fixture.inc
 
 * copies of R1 at 1 mV and at 0 V, source and well at the IA output
 esp sp 0 iap 0 1
