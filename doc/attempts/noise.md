@@ -39,3 +39,4 @@ the input, 0.5 Hz to 200 kHz at va).
 | 7 | noise bench at a7e13bd: C1 of six units, Cg as two units, R1 from a replica, gmin 1e-16 | transient fallback at tt, iap 0.274 V, va 0.13 V | the IA converges alone at every corner; the chain fails only with the tap selector and the comparators both present, see the note on the IA operating point |
 | 8 | noise bench at 1a7d460: IA tails of 40 um by 16 um, R2 gates following xm and xp | true operating point at every corner; 3.16 uVrms at tt, 8.61 at ss, 3.60 at ff | at ss each R2 gives 5.2 uVrms, because its replica's follower runs out of headroom 0.6 V above ground at 1.08 V and R2's conductance rises; at tt the input pair gives 1.9 uVrms, the loads 1.6, the PGA's mirror devices 1.5 |
 | 9 | scratch replica deck with ideal sources for R2, follower and first diode lv, R2 hv 0.3/10 um | follower node 1.00 V at ss; R2 from 0.79e-13 to 2.8e-13 S | the follower node still leaves its source 80 mV at ss, and R2 exceeds 1.5e-13 S at ff, 70 C; not taken into the circuit |
+| 10 | PGA R2 replica with an lv follower and lv first diode (R2 hv 0.5/10 um, 0.33 nA diodes), scratch edit of the PGA | ss: gain back to 55.3 dB and noise 3.67 uVrms; ff: 12.4 uVrms | the lv follower's thin-oxide gate sits on xm and xp, and its gate current at ff, 70 C makes 6.9 uVrms on each side; not kept |
