@@ -6,9 +6,9 @@ CONFIG := signoff/gorlet.toml
 RTL := rtl/lc_ctrl.sv
 BUILD := build
 
-.PHONY: all setup rtl stimulus netlists logic reset test main crossings signoff clean
+.PHONY: all setup rtl stimulus netlists layout logic reset test main crossings signoff clean
 
-all: rtl stimulus
+all: rtl stimulus layout
 
 rtl: $(BUILD)/rtl/lc_ctrl_cosim.vvp $(BUILD)/rtl/tb_lc_ctrl.vvp $(BUILD)/rtl/tb_reset.vvp
 
@@ -22,11 +22,21 @@ $(BUILD)/rtl/tb_%.vvp: benches/logic/tb_%.sv $(RTL)
 
 stimulus: tests/cases/ecg_segment.sp
 
-# the IA netlist is written by its script
-netlists: analog/gorlet_ia.sp
+# the IA netlist is written by its script, and so is its reference for layout versus schematic
+netlists: analog/gorlet_ia.sp analog/lvs/gorlet_ia.sp
 
 analog/gorlet_ia.sp: tools/gorlet_ia_netlist.py
 	$(PYTHON) $< > $@
+
+analog/lvs/gorlet_ia.sp: tools/gorlet_ia_netlist.py
+	mkdir -p $(@D)
+	$(PYTHON) $< --lvs > $@
+
+# the IA core's layout, drawn by its script with the kit's PCells; the GDS stays in the build
+layout:
+	mkdir -p $(BUILD)/layout
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gorlet_ia.py \
+		-rd gds=$(BUILD)/layout/gorlet_ia.gds -rd png=layout/gorlet_ia.png
 
 tests/cases/ecg_segment.sp: tests/cases/ecg_segment.py
 	$(PYTHON) $< > $@
