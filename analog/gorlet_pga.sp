@@ -101,13 +101,15 @@ xmrm xm rstb va va sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u 
 xmrp xp rstb vcm vcm sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xmrm, so that their charge at release cancels
 
 * pseudo-resistors r2, gate-biased hv pmos with source and well on the driven side
-xmr2m xm gm va va sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ about 3e-14 s; its gate follows xm
-xmr2p xp gp vcm vcm sg13_hv_pmos w=1.5u l=10u as=0.51p ad=0.51p ps=3.68u pd=3.68u $ as xmr2m, its gate follows xp
+xmr2m xm gm va va sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ about 3e-14 s; its gate follows xm
+xmr2p xp gp vcm vcm sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ as xmr2m, its gate follows xp
 
 * r2 gate bias, one translinear loop of hv pmos a side, referred to the node that r2 holds:
 * vsg(r2) + vsg(b) = vsg(c) + vsg(d), so the thresholds cancel and g follows ic id / ib.
 * Referred to xm and xp, r2 conducts exponentially when the node is pulled away from the
-* driven side, which keeps the dc loop closed while the solver steps gmin.
+* driven side, which keeps the dc loop closed while the solver steps gmin. The follower b is
+* wide, so that its node sits only 0.39 v above xm at ss and 0 c; the diodes c and d run at
+* 0.15 nA, far below b's current density, to give r2 its small conductance.
 xmrr0 nref ib rr1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ w/l 1/20 of the diode's: 5 nA
 xmrr1 rr1 ib rr2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrr2 rr2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -115,22 +117,34 @@ xmrn1 nref nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1
 xmrn2 nref nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * r2 gate bias, xm side
-xmysm0 ym ib ysm1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 5 nA into the follower node
+xmysm0 ym ib ysm1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2.5 nA into the follower node
 xmysm1 ysm1 ib ysm2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmysm2 ysm2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmybm vss xm ym ym sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ follower on xm, 2.5 nA, hv like r2
-xmycm zm zm ym ym sg13_hv_pmos w=140u l=1u ng=14 as=25.5p ad=23.8p ps=160u pd=149u $ diode at 2.5 nA, weak inversion
-xmydm gm gm zm zm sg13_hv_pmos w=140u l=1u ng=14 as=25.5p ad=23.8p ps=160u pd=149u
-xmykm gm nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2.5 nA, half the reference
+xmysm2 ysm2 ib ysm3 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmysm3 ysm3 ib ysm4 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmysm4 ysm4 ib ysm5 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmysm5 ysm5 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmybm vss xm ym ym sg13_hv_pmos w=100u l=0.5u ng=10 as=18.7p ad=17p ps=114u pd=104u $ follower b on xm at 2.35 nA; w/l 200 for a low vsg
+xmycm zm zm ym ym sg13_hv_pmos w=136u l=0.5u ng=14 as=25p ad=23.1p ps=155u pd=145u $ diode c at 0.15 nA, deep weak inversion
+xmydm gm gm zm zm sg13_hv_pmos w=136u l=0.5u ng=14 as=25p ad=23.1p ps=155u pd=145u $ diode d, as c
+xmykm0 gm nref ykm1 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.15 nA sink, w/l 0.0075 against the reference's 0.25
+xmykm1 ykm1 nref ykm2 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmykm2 ykm2 nref ykm3 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmykm3 ykm3 nref vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * r2 gate bias, xp side
-xmysp0 yp ib ysp1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 5 nA into the follower node
+xmysp0 yp ib ysp1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2.5 nA into the follower node
 xmysp1 ysp1 ib ysp2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmysp2 ysp2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmybp vss xp yp yp sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ follower on xp, 2.5 nA, hv like r2
-xmycp zp zp yp yp sg13_hv_pmos w=140u l=1u ng=14 as=25.5p ad=23.8p ps=160u pd=149u $ diode at 2.5 nA, weak inversion
-xmydp gp gp zp zp sg13_hv_pmos w=140u l=1u ng=14 as=25.5p ad=23.8p ps=160u pd=149u
-xmykp gp nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ 2.5 nA, half the reference
+xmysp2 ysp2 ib ysp3 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmysp3 ysp3 ib ysp4 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmysp4 ysp4 ib ysp5 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmysp5 ysp5 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmybp vss xp yp yp sg13_hv_pmos w=100u l=0.5u ng=10 as=18.7p ad=17p ps=114u pd=104u $ follower b on xp at 2.35 nA; w/l 200 for a low vsg
+xmycp zp zp yp yp sg13_hv_pmos w=136u l=0.5u ng=14 as=25p ad=23.1p ps=155u pd=145u $ diode c at 0.15 nA, deep weak inversion
+xmydp gp gp zp zp sg13_hv_pmos w=136u l=0.5u ng=14 as=25p ad=23.1p ps=155u pd=145u $ diode d, as c
+xmykp0 gp nref ykp1 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.15 nA sink, w/l 0.0075 against the reference's 0.25
+xmykp1 ykp1 nref ykp2 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmykp2 ykp2 nref ykp3 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmykp3 ykp3 nref vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias
 xmb ib ib vdda vdda sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -16,9 +16,24 @@ gates it converges at tt, ss and ff (noise bench at 1a7d460, schematic). R2's ga
 is a follower on the node (hv PMOS 0.3/10 um at 2.5 nA), two hv PMOS diodes of 140 um and a 2.5 nA
 sink, all from the PGA's 5 nA reference.
 
+## Headroom of the R2 gate loop
+
+The first loop put its follower one narrow hv Vsg (0.73 V at ss and 0 C) above xm, so at 1.08 V
+its 5 nA source had no headroom, R2's conductance rose to 4e-11 S and its noise dominated the
+chain: 8.6 uVrms input-referred and 33.9 dB of gain at ss (noise and gain benches at 1a7d460). A
+thin-oxide follower has the headroom, but its gate current, about 0.1 pA at 70 C, lands on xm.
+
+The follower is now a wide hv PMOS (100 um by 0.5 um, 2.35 nA), 0.39 V above xm at ss, and the
+two diodes run at 0.15 nA (136 um by 0.5 um), far below the follower's current density, which gives
+R2 (0.3 by 10 um) its small conductance. A replica deck with the PGA's own mirrors gives R2 3.2e-14
+S at ss and 0 C, 2.5e-14 at tt and 2.1e-14 at ff at 0 C, and 0.8e-13 to 2.1e-13 S at 70 C, where
+R2's drain junction and the diodes' off current add. With it the gain at ss is 55.37 dB and the
+noise 2.97 uVrms at a true operating point (gain and noise benches, working tree that became the
+commit after 01df99d). A loop that copies xm first and steps down before it steps up keeps its
+nodes lower still, but the copy stops following xm about 0.2 V below VCM, and the chain then lost
+its operating point during gmin stepping (attempt 11 in the noise attempts).
+
 ## Still open
 
-At ss the follower sits one hv Vsg above xm (0.6 V), so its 5 nA source runs out of headroom at
-1.08 V. R2's conductance then rises and its noise dominates the chain: 5.2 uVrms from each R2 of
-8.6 uVrms input-referred at ss (noise bench at 1a7d460). A loop that starts lower is needed, as
-for R1 (see the attempts on R1's conductance band).
+At ff and 70 C the diodes run near zero Vsg, where their off current sets part of the 0.15 nA, so
+R2's conductance and the PGA's low corner rise there (0.95 Hz in the hp bench at ff and 70 C).
