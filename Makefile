@@ -22,15 +22,11 @@ $(BUILD)/rtl/tb_%.vvp: benches/logic/tb_%.sv $(RTL)
 
 stimulus: tests/cases/ecg_segment.sp
 
-# the IA netlist is written by its script, and so is its reference for layout versus schematic
-netlists: analog/gorlet_ia.sp analog/lvs/gorlet_ia.sp
+# the IA netlist is written by its script
+netlists: analog/gorlet_ia.sp
 
 analog/gorlet_ia.sp: tools/gorlet_ia_netlist.py
 	$(PYTHON) $< > $@
-
-analog/lvs/gorlet_ia.sp: tools/gorlet_ia_netlist.py
-	mkdir -p $(@D)
-	$(PYTHON) $< --lvs > $@
 
 # the IA core's layout, drawn by its script with the kit's PCells; the GDS stays in the build
 layout:

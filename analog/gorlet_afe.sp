@@ -10,7 +10,7 @@ xbias ibias ib_ia ib_pga ib_sh ib_lad vdda vss gorlet_bias
 xshield vcm vdiv vsh ib_sh vdda vss gorlet_shield
 
 * signal path
-xia inp inn vsh iap ian fe_rst ib_ia vdda vss gorlet_ia
+xia inp inn vsh iap ian iap ian fe_rst ib_ia vdda vss gorlet_ia
 xpga iap ian vcm va gain0 gain1 gain2 gain3 fe_rst ib_pga vdda vss gorlet_pga
 
 * thresholds

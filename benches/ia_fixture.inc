@@ -25,4 +25,4 @@ rrst fe_rst 0 1k
 xlp iap 0 cap_cmim w=20u l=20u
 xln ian 0 cap_cmim w=20u l=20u
 
-xia inp inn vsh iap ian fe_rst ib_ia vdda 0 gorlet_ia
+xia inp inn vsh iap ian iap ian fe_rst ib_ia vdda 0 gorlet_ia

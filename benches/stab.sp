@@ -64,7 +64,12 @@ rcl4 cl4 0 1k
 * the blocks of gorlet_afe, with the two reset pins apart
 xbias ibias ib_ia ib_pga ib_sh ib_lad vdda 0 gorlet_bias
 xshield vcm vdiv vsh ib_sh vdda 0 gorlet_shield
-xia inp inn vsh iap ian ia_reset ib_ia vdda 0 gorlet_ia probe_p={ia_probe} probe_n={ia_mode*ia_probe}
+xia inp inn vsh iap ian iap_sense ian_sense ia_reset ib_ia vdda 0 gorlet_ia
+
+* loop-gain probes between each ota output and its feedback network, 0 V at dc; gorlet_afe
+* joins these pins directly
+vlgp iap iap_sense dc 0 ac {abs(ia_probe)} {90-90*sgn(ia_probe)}
+vlgn ian ian_sense dc 0 ac {abs(ia_mode*ia_probe)} {90-90*sgn(ia_mode*ia_probe)}
 xpga iap ian vcm va gain0 gain1 gain2 gain3 pga_reset ib_pga vdda 0 gorlet_pga
 xladder vcm vdiv l0 l1 l2 l3 l4 l5 l6 l7 l8 l9 l10 l11 l12 l13 l14 l15
 + l16 l17 l18 l19 l20 l21 l22 l23 l24 l25 l26 l27 l28 l29 l30 l31 ib_lad vdda 0 gorlet_ladder
@@ -88,8 +93,8 @@ ishield 0 vdiv dc 0 ac {shield_stimulus}
 ipga 0 xpga.xp dc 0 ac {pga_stimulus}
 
 * current injections at the ia's loop-gain probes (the ota side of each probe is iap or ian)
-iinjp 0 xia.iapf dc 0 ac {ia_current}
-iinjn 0 xia.ianf dc 0 ac {ia_current} {90-90*ia_mode}
+iinjp 0 iap_sense dc 0 ac {ia_current}
+iinjn 0 ian_sense dc 0 ac {ia_current} {90-90*ia_mode}
 
 * The ia's loop gain comes from double injection at the probe between each ota output and its
 * feedback network: T = (Tv Ti - 1)/(Tv + Ti + 2), with Tv from a voltage at the probe and Ti
@@ -112,14 +117,14 @@ alterparam ia_probe = 1
 alterparam ia_current = 0
 reset
 ac dec 40 10 100meg
-let voltage_p = -v(iap)/v(xia.iapf)
-let voltage_n = -v(ian)/v(xia.ianf)
+let voltage_p = -v(iap)/v(iap_sense)
+let voltage_n = -v(ian)/v(ian_sense)
 alterparam ia_probe = 0
 alterparam ia_current = 1
 reset
 ac dec 40 10 100meg
-let current_p = i(v.xia.vlgp)/(1 + i(v.xia.vlgp))
-let current_n = i(v.xia.vlgn)/(1 + i(v.xia.vlgn))
+let current_p = i(vlgp)/(1 + i(vlgp))
+let current_n = i(vlgn)/(1 + i(vlgn))
 let loop_p = (ac1.voltage_p*current_p - 1)/(ac1.voltage_p + current_p + 2)
 let loop_n = (ac1.voltage_n*current_n - 1)/(ac1.voltage_n + current_n + 2)
 let magnitude_p = vdb(loop_p)
@@ -143,14 +148,14 @@ alterparam ia_probe = 1
 alterparam ia_current = 0
 reset
 ac dec 40 10 100meg
-let voltage_p = -v(iap)/v(xia.iapf)
-let voltage_n = -v(ian)/v(xia.ianf)
+let voltage_p = -v(iap)/v(iap_sense)
+let voltage_n = -v(ian)/v(ian_sense)
 alterparam ia_probe = 0
 alterparam ia_current = 1
 reset
 ac dec 40 10 100meg
-let current_p = i(v.xia.vlgp)/(1 + i(v.xia.vlgp))
-let current_n = i(v.xia.vlgn)/(-1 + i(v.xia.vlgn))
+let current_p = i(vlgp)/(1 + i(vlgp))
+let current_n = i(vlgn)/(-1 + i(vlgn))
 let loop_p = (ac3.voltage_p*current_p - 1)/(ac3.voltage_p + current_p + 2)
 let loop_n = (ac3.voltage_n*current_n - 1)/(ac3.voltage_n + current_n + 2)
 let magnitude_p = vdb(loop_p)
@@ -174,14 +179,14 @@ alterparam ia_probe = 1
 alterparam ia_current = 0
 reset
 ac dec 40 10 100meg
-let voltage_p = -v(iap)/v(xia.iapf)
-let voltage_n = -v(ian)/v(xia.ianf)
+let voltage_p = -v(iap)/v(iap_sense)
+let voltage_n = -v(ian)/v(ian_sense)
 alterparam ia_probe = 0
 alterparam ia_current = 1
 reset
 ac dec 40 10 100meg
-let current_p = i(v.xia.vlgp)/(1 + i(v.xia.vlgp))
-let current_n = i(v.xia.vlgn)/(1 + i(v.xia.vlgn))
+let current_p = i(vlgp)/(1 + i(vlgp))
+let current_n = i(vlgn)/(1 + i(vlgn))
 let loop_p = (ac5.voltage_p*current_p - 1)/(ac5.voltage_p + current_p + 2)
 let loop_n = (ac5.voltage_n*current_n - 1)/(ac5.voltage_n + current_n + 2)
 let magnitude_p = vdb(loop_p)
@@ -205,14 +210,14 @@ alterparam ia_probe = 1
 alterparam ia_current = 0
 reset
 ac dec 40 10 100meg
-let voltage_p = -v(iap)/v(xia.iapf)
-let voltage_n = -v(ian)/v(xia.ianf)
+let voltage_p = -v(iap)/v(iap_sense)
+let voltage_n = -v(ian)/v(ian_sense)
 alterparam ia_probe = 0
 alterparam ia_current = 1
 reset
 ac dec 40 10 100meg
-let current_p = i(v.xia.vlgp)/(1 + i(v.xia.vlgp))
-let current_n = i(v.xia.vlgn)/(-1 + i(v.xia.vlgn))
+let current_p = i(vlgp)/(1 + i(vlgp))
+let current_n = i(vlgn)/(-1 + i(vlgn))
 let loop_p = (ac7.voltage_p*current_p - 1)/(ac7.voltage_p + current_p + 2)
 let loop_n = (ac7.voltage_n*current_n - 1)/(ac7.voltage_n + current_n + 2)
 let magnitude_p = vdb(loop_p)

@@ -277,7 +277,7 @@ def stack_down(x, y, net, from_m4=False):
 def c1_array(x0, y0):
     """C1p and C1n, columns p n n p, three units each, in a ring of dummies whose plates are shorted"""
     pitch = 10.8
-    cols = [("vss", "vss"), ("iap", "fbp"), ("ian", "fbn"), ("ian", "fbn"), ("iap", "fbp"), ("vss", "vss")]
+    cols = [("vss", "vss"), ("iap_sense", "fbp"), ("ian_sense", "fbn"), ("ian_sense", "fbn"), ("iap_sense", "fbp"), ("vss", "vss")]
     for i, (topnet, botnet) in enumerate(cols):
         xc = x0 + i * pitch + 4.05
         for j in range(5):
@@ -311,7 +311,7 @@ KEEPOUT = []
 # the feedback nodes keep their lines clear of the outputs' and of other nets' but ground where they
 # run side by side, and their tracks at the far side of the channel: a femtofarad from an output onto
 # a feedback node is 0.2 % of C1
-OUTPUTS = {"iap", "ian"}
+OUTPUTS = {"iap", "ian", "iap_sense", "ian_sense"}
 FEEDBACK = {"fbp", "fbn"}
 
 
@@ -324,7 +324,7 @@ def clearance(a, b):
 
 
 def route(channel_y):
-    order = ["iap", "ian"] + [n for n in NETS if n not in OUTPUTS | FEEDBACK | {"vss", "vdda"}] + \
+    order = ["iap", "ian", "iap_sense", "ian_sense"] + [n for n in NETS if n not in OUTPUTS | FEEDBACK | {"vss", "vdda"}] + \
         ["vdda", "vss", "fbn", "fbp"]
     tracks = {n: channel_y + 0.8 + 0.8 * k for k, n in enumerate(order)}
     segs = []
@@ -404,8 +404,8 @@ for s, pin, out, fb in (("p", "inp", "iap", "fbp"), ("n", "inn", "ian", "fbn")):
     add(f"rc{s}", HVP, 140, 1, 14, f"z{s}r", f"z{s}r", f"y{s}", f"y{s}")
     add(f"rd{s}", HVP, 140, 1, 14, f"rg{s}", f"rg{s}", f"z{s}r", f"z{s}r")
     add(f"rk{s}", HVN, 1, 8, 1, f"rg{s}", "nref", "vss", "vss")
-    add(f"r1{s}", HVP, 2, 1.5, 1, fb, f"rg{s}", out, out)
-    add(f"sa{s}", HVN, 10, 0.45, 2, f"m{s}", "fe_rst", out, "vss")
+    add(f"r1{s}", HVP, 2, 1.5, 1, fb, f"rg{s}", f"{out}_sense", f"{out}_sense")
+    add(f"sa{s}", HVN, 10, 0.45, 2, f"m{s}", "fe_rst", f"{out}_sense", "vss")
     add(f"sb{s}", HVN, 4, 0.45, 2, fb, "fe_rst", f"m{s}", "vss")
     add(f"sh{s}", LVN, 0.3, 0.13, 1, f"m{s}", "rst_b", pin, "vss")
     add(f"sd{s}", HVN, 2.5, 0.45, 1, fb, "rst_b", fb, "vss")
@@ -505,11 +505,11 @@ ia["invp"].draw()
 stack(p3[2], ["nref", "mrs_1", "mrs_2", "vdda"])
 stack(p3[0], ["yp", "ysp_1", "ysp_2", "vdda"])
 stack(p3[4], ["yn", "ysn_1", "ysn_2", "vdda"])
-y += height(p3[0]) + 6.0
+y += height([d for grp in p3 for d in grp]) + 6.0
 
 # thick-oxide pmos in their wells, r1 of each side next to the centre
-p4 = [((ia["stp"],), "vsh"), ((ia["rbp"], ia["rcp"]), "yp"), ((ia["rdp"],), "zpr"), ((ia["r1p"],), "iap"),
-      ((ia["r1n"],), "ian"), ((ia["rdn"],), "znr"), ((ia["rcn"], ia["rbn"]), "yn"), ((ia["stn"],), "vsh")]
+p4 = [((ia["stp"],), "vsh"), ((ia["rbp"], ia["rcp"]), "yp"), ((ia["rdp"],), "zpr"), ((ia["r1p"],), "iap_sense"),
+      ((ia["r1n"],), "ian_sense"), ((ia["rdn"],), "znr"), ((ia["rcn"], ia["rbn"]), "yn"), ((ia["stn"],), "vsh")]
 # the two halves stand apart by the C1 array's width, so that their lines pass beside it
 x = CENTRE - (sum(max(width(grp), 8.0) for grp, net in p4) + 7.0 * len(p4) + 70.0) / 2
 for k, (grp, net) in enumerate(p4):
@@ -531,7 +531,7 @@ cap(x + 226.0, y, 70.7, "ian", "zn")
 tracks, vias = route(CHANNEL)
 assert CHANNEL + 0.8 * (len(NETS) + 2) < ABOVE - 2.0, len(NETS)
 
-for net in ("inp", "inn", "vsh", "iap", "ian", "fe_rst", "ib", "vdda", "vss"):
+for net in ("inp", "inn", "vsh", "iap", "ian", "iap_sense", "ian_sense", "fe_rst", "ib", "vdda", "vss"):
     ty = tracks[net]
     x0 = min(vias[net]) - 0.15
     rect("m4pin", x0, ty - 0.15, x0 + 1.0, ty + 0.15)

@@ -1,4 +1,4 @@
-"""The committed IA netlist and its layout reference are the ones that their generator writes."""
+"""The committed IA netlist is the one that its generator writes."""
 import pathlib
 import subprocess
 import sys
@@ -10,12 +10,6 @@ def test_gorlet_ia_matches_its_generator():
     out = subprocess.run([sys.executable, str(ROOT / "tools" / "gorlet_ia_netlist.py")],
                          check=True, capture_output=True, text=True).stdout
     assert out == (ROOT / "analog" / "gorlet_ia.sp").read_text()
-
-
-def test_gorlet_ia_lvs_reference_matches_its_generator():
-    out = subprocess.run([sys.executable, str(ROOT / "tools" / "gorlet_ia_netlist.py"), "--lvs"],
-                         check=True, capture_output=True, text=True).stdout
-    assert out == (ROOT / "analog" / "lvs" / "gorlet_ia.sp").read_text()
 
 
 def test_r1_bench_copies_the_ia_r1():
