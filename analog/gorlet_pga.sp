@@ -109,7 +109,7 @@ xmr2p xp gp vcm vcm sg13_hv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.
 * Referred to xm and xp, r2 conducts exponentially when the node is pulled away from the
 * driven side, which keeps the dc loop closed while the solver steps gmin. The follower b is
 * wide, so that its node sits only 0.39 v above xm at ss and 0 c; the diodes c and d run at
-* 0.15 nA, far below b's current density, to give r2 its small conductance.
+* 0.3 nA, far below b's current density, to give r2 its small conductance.
 xmrr0 nref ib rr1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ w/l 1/20 of the diode's: 5 nA
 xmrr1 rr1 ib rr2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmrr2 rr2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
@@ -117,34 +117,26 @@ xmrn1 nref nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1
 xmrn2 nref nref vss vss sg13_hv_nmos w=0.5u l=4u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 
 * r2 gate bias, xm side
-xmysm0 ym ib ysm1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2.5 nA into the follower node
+xmysm0 ym ib ysm1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 5 nA into the follower node
 xmysm1 ysm1 ib ysm2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmysm2 ysm2 ib ysm3 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmysm3 ysm3 ib ysm4 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmysm4 ysm4 ib ysm5 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmysm5 ysm5 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmybm vss xm ym ym sg13_hv_pmos w=100u l=0.5u ng=10 as=18.7p ad=17p ps=114u pd=104u $ follower b on xm at 2.35 nA; w/l 200 for a low vsg
-xmycm zm zm ym ym sg13_hv_pmos w=136u l=0.5u ng=14 as=25p ad=23.1p ps=155u pd=145u $ diode c at 0.15 nA, deep weak inversion
-xmydm gm gm zm zm sg13_hv_pmos w=136u l=0.5u ng=14 as=25p ad=23.1p ps=155u pd=145u $ diode d, as c
-xmykm0 gm nref ykm1 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.15 nA sink, w/l 0.0075 against the reference's 0.25
-xmykm1 ykm1 nref ykm2 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmykm2 ykm2 nref ykm3 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmykm3 ykm3 nref vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmysm2 ysm2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmybm vss xm ym ym sg13_hv_pmos w=200u l=0.5u ng=20 as=37.4p ad=34p ps=228u pd=207u $ follower b on xm at 4.7 nA; w/l 400 for a low vsg
+xmycm zm zm ym ym sg13_hv_pmos w=272u l=0.5u ng=28 as=48.8p ad=46.2p ps=304u pd=290u $ diode c at 0.3 nA, deep weak inversion
+xmydm gm gm zm zm sg13_hv_pmos w=272u l=0.5u ng=28 as=48.8p ad=46.2p ps=304u pd=290u $ diode d, as c
+xmyrm gm fe_rst vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pulls r2's gate down while fe_rst is high: from below the loop settles within tens of us of release, from above the 0.3 nA sink takes 0.6 ms
+xmykm0 gm nref ykm1 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 nA sink, w/l 0.015 against the reference's 0.25
+xmykm1 ykm1 nref vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * r2 gate bias, xp side
-xmysp0 yp ib ysp1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 2.5 nA into the follower node
+xmysp0 yp ib ysp1 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 5 nA into the follower node
 xmysp1 ysp1 ib ysp2 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmysp2 ysp2 ib ysp3 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmysp3 ysp3 ib ysp4 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmysp4 ysp4 ib ysp5 vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmysp5 ysp5 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmybp vss xp yp yp sg13_hv_pmos w=100u l=0.5u ng=10 as=18.7p ad=17p ps=114u pd=104u $ follower b on xp at 2.35 nA; w/l 200 for a low vsg
-xmycp zp zp yp yp sg13_hv_pmos w=136u l=0.5u ng=14 as=25p ad=23.1p ps=155u pd=145u $ diode c at 0.15 nA, deep weak inversion
-xmydp gp gp zp zp sg13_hv_pmos w=136u l=0.5u ng=14 as=25p ad=23.1p ps=155u pd=145u $ diode d, as c
-xmykp0 gp nref ykp1 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.15 nA sink, w/l 0.0075 against the reference's 0.25
-xmykp1 ykp1 nref ykp2 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmykp2 ykp2 nref ykp3 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xmykp3 ykp3 nref vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmysp2 ysp2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmybp vss xp yp yp sg13_hv_pmos w=200u l=0.5u ng=20 as=37.4p ad=34p ps=228u pd=207u $ follower b on xp at 4.7 nA; w/l 400 for a low vsg
+xmycp zp zp yp yp sg13_hv_pmos w=272u l=0.5u ng=28 as=48.8p ad=46.2p ps=304u pd=290u $ diode c at 0.3 nA, deep weak inversion
+xmydp gp gp zp zp sg13_hv_pmos w=272u l=0.5u ng=28 as=48.8p ad=46.2p ps=304u pd=290u $ diode d, as c
+xmyrp gp fe_rst vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pulls r2's gate down while fe_rst is high: from below the loop settles within tens of us of release, from above the 0.3 nA sink takes 0.6 ms
+xmykp0 gp nref ykp1 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 nA sink, w/l 0.015 against the reference's 0.25
+xmykp1 ykp1 nref vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
 * bias
 xmb ib ib vdda vdda sg13_lv_pmos w=2u l=10u as=0.68p ad=0.68p ps=4.68u pd=4.68u

@@ -27,8 +27,11 @@ inn --+-- stack -- vsh            fe_rst shorts R1 and R2 <-----+ code_hi, code_
 | gorlet_afe | `analog/gorlet_afe.sp` | the macro's top level, with estimated wire loads |
 | lc_ctrl | `rtl/lc_ctrl.sv` | level pointer, synchronisers, two-edge acceptance, REQ and DIR, reset, cal |
 
-All circuits are on the schematic. No block is drawn yet, and the real-number model, the OpenROAD
-flow of lc_ctrl and the baseline stabiliser are not built. The IA netlist is written by
+The IA core is drawn by `layout/gorlet_ia.py` (`make layout`, which writes the GDS into `build/`
+and the picture `layout/gorlet_ia.png`); `signoff/gorlet_ia.toml` holds its DRC, LVS, area and its
+gain on the extracted netlist, and every bench of the chain simulates the extracted IA. The other
+blocks are on the schematic with estimated wire loads. The real-number model, the OpenROAD flow of
+lc_ctrl and the baseline stabiliser are not built. The IA netlist is written by
 `tools/gorlet_ia_netlist.py` (`make netlists`), and `make crossings` runs each block's shortest
 bench at the corner crossings into `doc/crossings.md`. The datasheet
 (`doc/datasheet.md`) gives the pins, the operation and the trim procedure, and the design notes in
@@ -76,7 +79,8 @@ to these figures yet.
 | ripple | no REQ | 0 | 1 | 3 | pending |
 | low_corner (stretch), 70 C | at most 0.5 Hz | 0.81 | 4.05 | 0.68 | missed |
 
-The IA's loop gain is read by double injection at a probe between each OTA output and its
-feedback network, with reset held and open, in common and differential mode; the figure is the
+The IA's loop gain is read by double injection at a probe that the stab bench puts between each OTA
+output (iap, ian) and the sense pin of its feedback network (iap_sense, ian_sense), which
+gorlet_afe joins to the output, with reset held and open, in common and differential mode; the figure is the
 least of the eight margins. The noise bench prints each device's share of the input noise in its
 log.

@@ -41,4 +41,5 @@ the input, 0.5 Hz to 200 kHz at va).
 | 9 | scratch replica deck with ideal sources for R2, follower and first diode lv, R2 hv 0.3/10 um | follower node 1.00 V at ss; R2 from 0.79e-13 to 2.8e-13 S | the follower node still leaves its source 80 mV at ss, and R2 exceeds 1.5e-13 S at ff, 70 C; not taken into the circuit |
 | 10 | PGA R2 replica with an lv follower and lv first diode (R2 hv 0.5/10 um, 0.33 nA diodes), scratch edit of the PGA | ss: gain back to 55.3 dB and noise 3.67 uVrms; ff: 12.4 uVrms | the lv follower's thin-oxide gate sits on xm and xp, and its gate current at ff, 70 C makes 6.9 uVrms on each side; not kept |
 | 11 | PGA R2 gate loop reordered behind a matched hv NMOS follower and diode (then an hv PMOS pair) that copy xm, so the loop steps down before it steps up; working tree, gain and noise benches | gain 55.37 dB at ss at a true operating point; the noise bench at ss (no offset) fell back to a transient operating point, and psrr samples at ss too | the copy stops following xm once xm is more than about 0.2 V below VCM, so while the solver steps gmin R2 saturates as in the first PGA circuits; not kept |
-| 12 | PGA R2 loop in its first order with a wide follower (hv 100/0.5 um, 2.35 nA), diodes of 136/0.5 um at 0.15 nA and R2 of 0.3/10 um; noise bench, 10e1387 | true operating point at tt, ss and ff; 3.11 uVrms at tt, 2.97 at ss, 3.68 at ff | kept: ss now meets the row; at tt and ff the input pair, the first-stage loads and the PGA's mirror devices remain |
+| 12 | PGA R2 loop in its first order with a wide follower (hv 100/0.5 um, 2.35 nA), diodes of 136/0.5 um at 0.15 nA and R2 of 0.3/10 um; noise bench, 10e1387, schematic IA | true operating point at tt, ss and ff; 3.11 uVrms at tt, 2.97 at ss, 3.68 at ff | ss now meets the row; at tt and ff the input pair, the first-stage loads and the PGA's mirror devices remain |
+| 13 | as 12 at twice the widths and currents (follower 200/0.5 um at 4.7 nA, diodes 272/0.5 um at 0.3 nA), R2's gate held low in reset; noise bench on the extracted IA, the commit that sized it | 3.00 uVrms at ss, 3.91 at ff; 3.14 at tt with the loop of attempt 12 | kept: the shorter stacks let the ss start-up transient run through |

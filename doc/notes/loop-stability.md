@@ -5,8 +5,10 @@
 The stability bench runs the blocks of gorlet_afe with every block loaded by its wire loads and
 the body held at AC ground, so the shield drives the whole 10 nF of the reference electrode.
 
-The IA's loop gain is read inside its loops. gorlet_ia carries a 0 V probe between each OTA output
-and its feedback network (C1, R1 and the reset switch). The bench applies a voltage at the probe
+The IA's loop gain is read inside its loops. gorlet_ia brings each OTA output (iap, ian) and the top
+of its feedback network (C1, R1 and the reset switch; iap_sense, ian_sense) out on separate pins,
+which gorlet_afe joins, so the loop can be broken outside the drawn core. The stab bench puts a 0 V
+probe between each pair. It applies a voltage at the probe
 and then a current beside it, and combines them as T = (Tv Ti - 1)/(Tv + Ti + 2). Both OTAs are
 injected at once, in phase for the common-mode loop (the unity follower, where Cg carries no
 current) and in antiphase for the differential one, with reset held and with reset open, and the
