@@ -29,10 +29,12 @@ analog/gorlet_ia.sp: tools/gorlet_ia_netlist.py
 	$(PYTHON) $< > $@
 
 # the IA core's layout, drawn by its script with the kit's PCells; the GDS stays in the build
-layout:
-	mkdir -p $(BUILD)/layout
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/gorlet_ia.py \
-		-rd gds=$(BUILD)/layout/gorlet_ia.gds -rd png=layout/gorlet_ia.png
+layout: $(BUILD)/layout/gorlet_ia.gds
+
+$(BUILD)/layout/gorlet_ia.gds: layout/gorlet_ia.py
+	mkdir -p $(@D)
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r $< \
+		-rd gds=$@ -rd png=layout/gorlet_ia.png
 
 tests/cases/ecg_segment.sp: tests/cases/ecg_segment.py
 	$(PYTHON) $< > $@

@@ -47,37 +47,45 @@ project is not signed off yet, and what is still open stands in `signoff/pending
     make main     # the whole chain on the steep ECG segment at the typical corner
 
 `make signoff` runs `signoff run signoff/gorlet.toml`, every bench at every corner, which is what
-CI (`.ci/run`) does after `make test`. On a clean clone on 8 cores CI takes about 55 minutes (the pending list tracks this) and
+CI (`.ci/run`) does after `make test`. On a clean clone on 8 cores CI took 95 minutes at 67ef05d (the pending list tracks this) and
 ends with SIGNOFF OPEN: every failing row stands in the pending list.
 
 ## Results
 
-Figures on the schematic at tt (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V,
-70 C, bcs passives), from `signoff run signoff/gorlet.toml` at 1a7d460 unless marked. The
-comparator rows (threshold, trim spans, delays) come from `signoff sim` runs of the trim and
-delay benches at 0ec80e3, where the comparator's trim changed. Rows marked pending stand in
-`signoff/pending` with their reason. The datasheet (`doc/datasheet.md`) has not been brought up
-to these figures yet.
+Figures from `.ci/run` on a clean clone of 67ef05d (`signoff run signoff/gorlet.toml`), at tt
+(1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives), with the IA
+extracted from its layout and the other blocks on the schematic; where only the worst figure of a
+row is given, it stands in the column of its corner. Rows marked pending stand in `signoff/pending` with their reason. The
+datasheet (`doc/datasheet.md`) has not been brought up to these figures yet.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| noise, 0.5 to 150 Hz | at most 3 uVrms | 3.16 | 8.61 | 3.60 | pending |
-| va_noise | at most 2.5 mVrms | 2.90 | 2.13 | 3.23 | pending |
-| zin, 50 Hz, reset open | at least 500 MOhm | 4,042 | 4,488 | 2,050 | met |
-| gain, 10 Hz, PGA at 12 | 54.56 to 56.56 dB | 55.34 | 33.9 (fallback) | 54.34 | pending |
-| psrr, 50 Hz | at least 60 dB | 90.4 | 51.2 (fallback) | 81.2 | pending |
-| stability_ia | at least 60 deg | 95.0 | 37.2 | 97.6 | pending |
-| stability_pga | at least 60 deg | 85.6 | 78.9 | 86.0 | met |
+| noise, 0.5 to 150 Hz | at most 3 uVrms | 3.15 | 3.00 | 3.91 | pending |
+| va_noise | at most 2.5 mVrms | 2.91 | 2.60 | 3.20 | pending |
+| zin, 50 Hz, reset open | at least 500 MOhm | 22,511 | 26,849 | 9,887 | met |
+| gain, 10 Hz, PGA at 12 | 54.56 to 56.56 dB | 55.23 | 55.19 | 54.50 | pending |
+| psrr, 50 Hz | at least 60 dB | 70.9 | 49.8 | 74.7 | pending |
+| stability_ia | at least 60 deg | 95.5 | 37.7 | 96.1 | pending |
+| stability_pga | at least 60 deg | 86.7 | 79.7 | 87.7 | met |
 | stability_shield | at least 60 deg | 131.3 | 127.6 | 138.1 | met |
-| r1_floor, r1_ceiling | 0.1 to 0.45 pS | 0.33 to 0.83 | 0.20 to 8.1 | 0.37 to 0.78 | ceiling pending |
-| supply | at most 13 uA | 6.10 | | | met |
-| track_typical | at most 2 LSB | 1.64 | | | met |
-| threshold (0ec80e3) | at most 4 mV | 2.36 | 2.40 | 2.39 | met |
-| trim_span_hi/lo (0ec80e3) | at least 20 mV | 22.0 | 21.7 | 22.4 | met |
-| cmp_delay_l0/l31 (0ec80e3) | at most 2 us | 1.10/0.85 | 1.75/1.17 | 0.55/0.51 | met |
-| startup | at most 50 us | 21.9 | 28.9 | 25.8 | met |
-| ripple | no REQ | 0 | 1 | 3 | pending |
-| low_corner (stretch), 70 C | at most 0.5 Hz | 0.81 | 4.05 | 0.68 | missed |
+| r1_floor, r1_ceiling | 0.1 to 0.45 pS | 0.44 to 19,000 (fallback at 70 C) | 0.32 to 8.5 | 0.47 to 1.7 | ceiling pending |
+| supply | at most 13 uA | 6.16 | | | met |
+| track_typical, track | at most 2 LSB | 4.29 | 2.37 | 4.43 | pending |
+| crossings | at least 8 | 8 | 8 | 10 | met |
+| threshold, 16 samples, worst | at most 4 mV | | 2.40 | | met |
+| trim_span_hi/lo, 16 samples, least | at least 20 mV | | 21.71/21.83 | | met |
+| cmp_delay_l0/l31, worst | at most 2 us | | 1.75/1.17 | | met |
+| startup | at most 50 us | 22.6 | 29.0 | 25.8 | met |
+| chain_startup | at most 640 us | none | none | none | pending |
+| ripple | no REQ | no result | 0 | | pending |
+| low_corner (stretch), 70 C | at most 0.5 Hz | 1.60 | | | missed |
+| IA alone, gain at 10 Hz (extracted) | 33.5 to 34.5 dB | 33.91 | 33.83 | 33.52 | met |
+| IA core area | reported | 99,079 um2 | | | |
+
+zin on the extracted IA is about five times the schematic's (4,043 MOhm at tt with
+`signoff sim ... zin --corner tt --schematic`): the schematic's input devices carry the kit's
+pre-layout capacitance estimate, the extracted ones Magic's capacitance; the difference was not
+traced further.
 
 The IA's loop gain is read by double injection at a probe that the stab bench puts between each OTA
 output (iap, ian) and the sense pin of its feedback network (iap_sense, ian_sense), which
