@@ -95,8 +95,26 @@ xmscp3 b8 gain3 vcm vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u p
 * reset switches
 * thick-oxide devices with their wells on the driven side, so no gate or junction
 * current reaches xm or xp, where r2 turns a femtoampere into millivolts
-xmri rstb fe_rst vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
-xmrip rstb fe_rst vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmri frb fe_rst vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmrip frb fe_rst vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+
+* release delay
+* The PGA lets go of its reset about 180 us after fe_rst falls. The IA's outputs step apart at its
+* own release by the switch charge, which follows the pin voltage, and settle with a time constant
+* of about 50 us; held in reset until then, the input capacitors take the step up, so it never
+* reaches va.
+xmhc hold frb vdda vdda sg13_lv_pmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u $ sets the hold node at once when fe_rst rises
+xmhs0 hold nb hs1 vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ w/l 1/133, about 3.5 nA, empties the node once fe_rst falls
+xmhs1 hs1 nb hs2 vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhs2 hs2 nb hs3 vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhs3 hs3 nb vss vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xch hold vss cap_cmim w=26u l=26u $ about 1 pF
+xmhi hold_b hold vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, since its input ramps slowly
+xmhip hold_b hold vdda vdda sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
+xmhr rst hold_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
+xmhrp rst hold_b vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmho rstb rst vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmhon rstb rst vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u
 xmrm xm rstb va va sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ 1.7 mohm at ss and 0 c; each um more adds 7e-14 s of drain junction beside r2 at 70 c
 xmrp xp rstb vcm vcm sg13_hv_pmos w=1u l=0.4u as=0.34p ad=0.34p ps=2.68u pd=2.68u $ equal to xmrm, so that their charge at release cancels
 
@@ -123,7 +141,7 @@ xmysm2 ysm2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u 
 xmybm vss xm ym ym sg13_hv_pmos w=200u l=0.5u ng=20 as=37.4p ad=34p ps=228u pd=207u $ follower b on xm at 4.7 nA; w/l 400 for a low vsg
 xmycm zm zm ym ym sg13_hv_pmos w=272u l=0.5u ng=28 as=48.8p ad=46.2p ps=304u pd=290u $ diode c at 0.3 nA, deep weak inversion
 xmydm gm gm zm zm sg13_hv_pmos w=272u l=0.5u ng=28 as=48.8p ad=46.2p ps=304u pd=290u $ diode d, as c
-xmyrm gm fe_rst vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pulls r2's gate down while fe_rst is high: from below the loop settles within tens of us of release, from above the 0.3 nA sink takes 0.6 ms
+xmyrm gm rst vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pulls r2's gate down in reset: from below the loop settles within tens of us of release, from above the 0.3 nA sink takes 0.6 ms
 xmykm0 gm nref ykm1 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 nA sink, w/l 0.015 against the reference's 0.25
 xmykm1 ykm1 nref vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 
@@ -134,7 +152,7 @@ xmysp2 ysp2 ib vdda vdda sg13_lv_pmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u 
 xmybp vss xp yp yp sg13_hv_pmos w=200u l=0.5u ng=20 as=37.4p ad=34p ps=228u pd=207u $ follower b on xp at 4.7 nA; w/l 400 for a low vsg
 xmycp zp zp yp yp sg13_hv_pmos w=272u l=0.5u ng=28 as=48.8p ad=46.2p ps=304u pd=290u $ diode c at 0.3 nA, deep weak inversion
 xmydp gp gp zp zp sg13_hv_pmos w=272u l=0.5u ng=28 as=48.8p ad=46.2p ps=304u pd=290u $ diode d, as c
-xmyrp gp fe_rst vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pulls r2's gate down while fe_rst is high: from below the loop settles within tens of us of release, from above the 0.3 nA sink takes 0.6 ms
+xmyrp gp rst vss vss sg13_hv_nmos w=0.3u l=1u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ pulls r2's gate down in reset: from below the loop settles within tens of us of release, from above the 0.3 nA sink takes 0.6 ms
 xmykp0 gp nref ykp1 vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ 0.3 nA sink, w/l 0.015 against the reference's 0.25
 xmykp1 ykp1 nref vss vss sg13_hv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 

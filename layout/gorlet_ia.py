@@ -314,6 +314,11 @@ KEEPOUT = []
 OUTPUTS = {"iap", "ian", "iap_sense", "ian_sense"}
 FEEDBACK = {"fbp", "fbn"}
 
+# the reset lines swing the full supply, so they keep well clear of the feedback lines wherever
+# they run side by side for long: 8 fF from fe_rst onto fbn over 150 um at 1.2 um spacing stepped
+# va by 0.15 V at release
+SWITCHING = {"fe_rst", "rst_b"}
+
 
 def clearance(a, b):
     if (a in OUTPUTS and b in FEEDBACK) or (a in FEEDBACK and b in OUTPUTS):
@@ -338,10 +343,15 @@ def route(channel_y):
         cands = [grid(x0 + 0.05 * i) for i in range(n + 1)] if n else [grid((x0 + x1) / 2)]
         cands.sort(key=lambda c: abs(c - (x0 + x1) / 2))
         cands = [sx for sx, sa, sb, sn in segs if sn == net and x0 - 0.001 <= sx <= x1 + 0.001] + cands
+        def need(sn, sa, sb, wide):
+            if {net, sn} & SWITCHING and {net, sn} & FEEDBACK and min(yb, sb) - max(ya, sa) > 20.0:
+                return 8.0
+            return clearance(net, sn) if wide and min(yb, sb) - max(ya, sa) > 40.0 else 0.52
+
         def free(x, wide, keepout):
             if keepout and any(k[0] < x < k[2] and ya < k[3] and yb > k[1] for k in KEEPOUT):
                 return False
-            return all(abs(x - sx) >= (clearance(net, sn) if wide and min(yb, sb) - max(ya, sa) > 40.0 else 0.52)
+            return all(abs(x - sx) >= need(sn, sa, sb, wide)
                        or ya > sb + 0.22 or yb < sa - 0.22 or (sn == net and abs(x - sx) < 0.001)
                        for sx, sa, sb, sn in segs)
         # the keep-out and the wider clearance where they fit, the least elsewhere
@@ -428,13 +438,15 @@ def width(devs, gap=3.2):
 
 
 # below the channel: second stages, switches and the sink reference, mirrored about the centre
-n1 = [([ia["csp"], ia["shp"], ia["invn"]], False), ([ia["rkp"], ia["sap"], ia["sbp"], ia["sdp"]], True),
-      ([ia["mnr"]], True), ([ia["sdn"], ia["sbn"], ia["san"], ia["rkn"]], True), ([ia["shn"], ia["csn"]], False)]
-y = CHANNEL - 3.0 - height([d for grp, hv in n1 for d in grp])
-x = CENTRE - (sum(width(grp) for grp, hv in n1) + 8.0 * len(n1)) / 2
-for grp, hv in n1:
+# the reset inverter sits here beside the switches, so that fe_rst never rises past the channel
+n1 = [([ia["csp"], ia["shp"], ia["invn"]], False, None), ([ia["rkp"], ia["sap"], ia["sbp"], ia["sdp"]], True, None),
+      ([ia["mnr"]], True, None), ([ia["sdn"], ia["sbn"], ia["san"], ia["rkn"]], True, None),
+      ([ia["shn"], ia["csn"]], False, None), ([ia["invp"]], False, "vdda")]
+y = CHANNEL - 3.0 - height([d for grp, hv, nw in n1 for d in grp])
+x = CENTRE - (sum(width(grp) for grp, hv, nw in n1[:-1]) + 8.0 * (len(n1) - 1)) / 2
+for grp, hv, nw in n1:
     x = row(grp, x, y)
-    x = well(grp, None, x, hv=hv, nwell=False) + 6.0
+    x = well(grp, nw, x, hv=hv, nwell=nw is not None) + 6.0
     for d in grp:
         d.draw()
 
@@ -494,17 +506,16 @@ for d in p2:
     d.draw()
 y += height(p2) + 6.0
 
-p3 = [[ia[f"ysp{i}"] for i in range(3)], [ia["mb"]], [ia[f"mrs{i}"] for i in range(3)], [ia["invp"]],
+p3 = [[ia[f"ysp{i}"] for i in range(3)], [ia["mb"]], [ia[f"mrs{i}"] for i in range(3)],
       [ia[f"ysn{i}"] for i in range(3)]]
 x = CENTRE - (sum(width(grp) for grp in p3) + 3.5 * len(p3)) / 2
 for grp in p3:
     x = row(grp, x, y) + 1.0
 well([d for grp in p3 for d in grp], "vdda", x, hv=False)
 ia["mb"].draw()
-ia["invp"].draw()
 stack(p3[2], ["nref", "mrs_1", "mrs_2", "vdda"])
 stack(p3[0], ["yp", "ysp_1", "ysp_2", "vdda"])
-stack(p3[4], ["yn", "ysn_1", "ysn_2", "vdda"])
+stack(p3[3], ["yn", "ysn_1", "ysn_2", "vdda"])
 y += height([d for grp in p3 for d in grp]) + 6.0
 
 # thick-oxide pmos in their wells, r1 of each side next to the centre

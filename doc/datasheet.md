@@ -24,7 +24,9 @@ edge and REQ is high for the whole next clock period. Every code change clears t
 history and ignores two edges while the taps settle.
 
 While fe_rst is high the reset switches close across R1 and R2. Each IA amplifier then follows
-its pin, Cg charges to the electrode offset, and va returns to VCM. With rst_n low, fe_rst is
+its pin, Cg charges to the electrode offset, and va returns to VCM. The PGA stays in reset for
+about 180 us after fe_rst falls, so the IA's release step settles on the PGA's input capacitors
+and not at va. With rst_n low, fe_rst is
 high, p is 16, and REQ and DIR are low. At power-up rst_n must stay low until the shield has
 settled, at least 200 us after the supply ramp.
 

@@ -44,8 +44,7 @@ scratch deck), while every other state and corner has 68 deg or more. A gate dri
 supply during reset by a bootstrap capacitor would lower the resistance, but its node has no
 defined DC voltage, so no operating point of the benches could show it.
 
-On the extracted IA the steps are larger: in the start-up bench at ss (commit 67ef05d, scratch
-copy of its deck reading the nodes) iap moved by 4.5 mV at the 0.45 V pin and ian by 12.7 mV at
-the 0.15 V pin when reset was released, and va stood 0.10 V below VCM at 1 ms. The extracted
-feedback nodes carry about 90 fF to ground against the 25 fF that the schematic estimated, and
-the switch charge still follows the pin voltage, which the fixed dummy cannot cancel.
+On the first drawn IA the steps were larger, because the reset line ran beside a feedback line
+(see Reset line beside the feedback node). Since the step still follows the pin voltage, the PGA
+now stays in reset for about 180 us after the IA, so the step does not reach va (see Release order
+of the IA and the PGA).
