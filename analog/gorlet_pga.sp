@@ -108,7 +108,7 @@ xmhs0 hold nb hs1 vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=
 xmhs1 hs1 nb hs2 vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmhs2 hs2 nb hs3 vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmhs3 hs3 nb vss vss sg13_lv_nmos w=0.3u l=10u as=0.102p ad=0.102p ps=1.28u pd=1.28u
-xch hold vss cap_cmim w=26u l=26u $ about 1 pF
+xch vdda hold cap_cmim w=26u l=26u $ about 1 pF, to vdda: the node then rises with the supply at power-up; to ground it stopped the ss power-up of the main bench with a time step too small at 3 us
 xmhi hold_b hold vss vss sg13_lv_nmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u $ long, since its input ramps slowly
 xmhip hold_b hold vdda vdda sg13_lv_pmos w=0.3u l=2u as=0.102p ad=0.102p ps=1.28u pd=1.28u
 xmhr rst hold_b vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd=1.68u

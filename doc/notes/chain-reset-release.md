@@ -15,8 +15,8 @@ A first delay of 5 us in the PGA changed nothing (0.039 V at 1 ms), since the IA
 
 ## Fix
 
-The PGA now holds its reset about 180 us longer than the IA. A 1 pF node is set at once while
-fe_rst is high and emptied by a 3.5 nA sink from the PGA's bias once fe_rst falls. A long-channel
+The PGA now holds its reset about 180 us longer than the IA. A 1 pF node, capacitively tied to the
+supply so that it rises with it at power-up, is set at once while fe_rst is high and emptied by a 3.5 nA sink from the PGA's bias once fe_rst falls. A long-channel
 inverter and two buffers turn it into the PGA's reset, so the input capacitors take up the IA's
 release step and the IA's settling. The node draws no current while the chain runs.
 
@@ -24,6 +24,7 @@ release step and the IA's settling. The node draws no current while the chain ru
 |---|---|---|
 | `signoff sim signoff/gorlet.toml startup --corner tt` | 0.036 V | 73 |
 | `signoff sim signoff/gorlet.toml startup --corner ss` | not run | 125 |
+| `signoff sim signoff/gorlet.toml main --corner ss`, track | 2.37 LSB (CI of b16f760) | 1.61 LSB, 9 crossings |
 | `signoff sim signoff/gorlet.toml startup --corner ff` | 0.118 V (CI of b16f760) | none, 0.023 V at 1 ms |
 
 The "after" column comes from the working tree after b16f760. At the PGA's own release, xm and xp
@@ -37,3 +38,8 @@ scratch copy of the ff deck that saved the inner nodes showed that iap - ian ris
 R1 at its ff, 70 C conductance (1.7 pS) carries with a few millivolts across it. The drift has the
 size of the one described in IA output drift in transient runs, which changed with the
 integration step. Whether it is numerical or a leak at the feedback node was not settled.
+
+With the 1 pF tied to ground instead, the ss power-up of the main bench stopped with a time step
+too small at 3 us; tied to the supply it runs through. In the main bench at ff the downswing
+crosses only 6 levels (13 up), since va climbs with the drift above; the same tree with the PGA of
+b16f760 also gives 6, so the delay is not the cause.
