@@ -47,8 +47,9 @@ project is not signed off yet, and what is still open stands in `signoff/pending
     make main     # the whole chain on the steep ECG segment at the typical corner
 
 `make signoff` runs `signoff run signoff/gorlet.toml`, every bench at every corner, which is what
-CI (`.ci/run`) does after `make test`. On a clean clone on 8 cores CI took 95 minutes at 67ef05d (the pending list tracks this) and
-ends with SIGNOFF OPEN: every failing row stands in the pending list.
+CI (`.ci/run`) does after `make test`. On a clean clone on 8 cores CI took 65 minutes at b16f760 (the pending list tracks this) and
+ended with SIGNOFF OPEN: every failing row stood in the pending list. The commits after b16f760
+have not been run whole.
 
 ## Results
 
@@ -70,13 +71,13 @@ datasheet (`doc/datasheet.md`) has not been brought up to these figures yet.
 | stability_shield | at least 60 deg | 131.3 | 127.6 | 138.1 | met |
 | r1_floor, r1_ceiling | 0.1 to 0.45 pS | 0.44 to 19,000 (fallback at 70 C) | 0.32 to 8.5 | 0.47 to 1.7 | ceiling pending |
 | supply | at most 13 uA | 6.16 | | | met |
-| track_typical, track | at most 2 LSB | 4.29 | 2.37 | 4.43 | pending |
-| crossings | at least 8 | 8 | 8 | 10 | met |
+| track_typical, track | at most 2 LSB | 1.61 | 1.61 | 1.47 | met in signoff sim after 62a19c2 |
+| crossings | at least 8 | 9 | 9 | 6 | pending, signoff sim after 62a19c2 |
 | threshold, 16 samples, worst | at most 4 mV | | 2.40 | | met |
 | trim_span_hi/lo, 16 samples, least | at least 20 mV | | 21.71/21.83 | | met |
 | cmp_delay_l0/l31, worst | at most 2 us | | 1.75/1.17 | | met |
 | startup | at most 50 us | 22.6 | 29.0 | 25.8 | met |
-| chain_startup | at most 640 us | none | none | none | pending |
+| chain_startup | at most 640 us | 73 | 125 | none | pending, signoff sim after 62a19c2 |
 | ripple | no REQ | no result | 0 | | pending |
 | low_corner (stretch), 70 C | at most 0.5 Hz | 1.60 | | | missed |
 | IA alone, gain at 10 Hz (extracted) | 33.5 to 34.5 dB | 33.91 | 33.83 | 33.52 | met |
