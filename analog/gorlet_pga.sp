@@ -99,7 +99,7 @@ xmri frb fe_rst vss vss sg13_lv_nmos w=0.5u l=0.5u as=0.17p ad=0.17p ps=1.68u pd
 xmrip frb fe_rst vdda vdda sg13_lv_pmos w=1u l=0.5u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * release delay
-* The PGA lets go of its reset about 180 us after fe_rst falls. The IA's outputs step apart at its
+* The PGA lets go of its reset 100 us (ff) to about 180 us (tt) after fe_rst falls. The IA's outputs step apart at its
 * own release by the switch charge, which follows the pin voltage, and settle with a time constant
 * of about 50 us; held in reset until then, the input capacitors take the step up, so it never
 * reaches va.

@@ -15,7 +15,9 @@ A first delay of 5 us in the PGA changed nothing (0.039 V at 1 ms), since the IA
 
 ## Fix
 
-The PGA now holds its reset about 180 us longer than the IA. A 1 pF node, capacitively tied to the
+The PGA now holds its reset longer than the IA: 100 us at ff, read from a scratch copy of the ff
+start-up deck, and about 180 us at tt, scaled from the 5.4 us that the first delay gave there (not
+read directly). A 1 pF node, capacitively tied to the
 supply so that it rises with it at power-up, is set at once while fe_rst is high and emptied by a 3.5 nA sink from the PGA's bias once fe_rst falls. A long-channel
 inverter and two buffers turn it into the PGA's reset, so the input capacitors take up the IA's
 release step and the IA's settling. The node draws no current while the chain runs.
