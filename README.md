@@ -63,13 +63,14 @@ datasheet (`doc/datasheet.md`) has not been brought up to these figures yet.
 |---|---|---|---|---|---|
 | noise, 0.5 to 150 Hz | at most 3 uVrms | 3.15 | 3.00 | 3.91 | pending |
 | va_noise | at most 2.5 mVrms | 2.91 | 2.60 | 3.20 | pending |
-| zin, 50 Hz, reset open | at least 500 MOhm | 22,511 | 26,849 | 9,887 | met |
+| zin, 50 Hz, reset open | at least 500 MOhm | 24,162 | 28,669 | 9,966 | met, clean clone of 0407309 |
 | gain, 10 Hz, PGA at 12 | 54.56 to 56.56 dB | 55.23 | 55.19 | 54.50 | pending |
-| psrr, 50 Hz | at least 60 dB | 70.9 | 49.8 | 74.7 | pending |
+| psrr, 50 Hz | at least 60 dB | 76.3 | 51.0 | 86.5 | pending, clean clone of 0407309 |
+| psrr_mismatch, 4 samples at tt | at least 60 dB | met in all four | | | met, clean clone of 0407309 |
 | stability_ia | at least 60 deg | 95.5 | 37.7 | 96.1 | pending |
 | stability_pga | at least 60 deg | 86.7 | 79.7 | 87.7 | met |
 | stability_shield | at least 60 deg | 131.3 | 127.6 | 138.1 | met |
-| r1_floor, r1_ceiling | 0.1 to 0.45 pS | 0.44 to 19,000 (fallback at 70 C) | 0.32 to 8.5 | 0.47 to 1.7 | ceiling pending |
+| r1_floor, r1_ceiling | 0.1 to 0.45 pS | -41,397 (0 C, 0.45 V pin) and 18,862 (70 C), both transient fallbacks | 0.32 to 8.5 | 0.47 to 1.7 | pending, clean clone of 0407309 |
 | supply | at most 13 uA | 6.16 | | | met |
 | track_typical, track | at most 2 LSB | 1.61 | 1.61 | 1.47 | met in signoff sim after 62a19c2 |
 | crossings | at least 8 | 9 | 9 | 6 | pending, signoff sim after 62a19c2 |

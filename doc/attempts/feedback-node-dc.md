@@ -15,6 +15,7 @@ folders with one line changed; they are not committed.
 | 1 | pivtol = 1e-19 in [spice] options (R1 sits near ngspice's default least pivot of 1e-13) | r1 at tt, 0 C, 0.45 V pin converges (0.45 and 0.84 pS); tt, 70 C still falls back; psrr over mismatch at tt, sample 4, now falls back at both offset signs (-26 dB), where without it that sample converges (74.9 dB at +0.15 V, scratch deck) |
 | 2 | the two dummies on fbp and fbn (hv NMOS 2.5 um, gate on rst_b) left out of the IA and its layout, 4.86 um of blank kept in their place (LVS and DRC clean), pivtol as 1 | r1, hp and start-up converge at tt and ff at 0 and 70 C; r1 at ss, 0 C falls back at both offset signs, and so do zin and stab at ss; stab at ss gives no IA margin at all |
 | 3 | as 2 without pivtol | as 2; zin at ss reads 876 MOhm and the IA margin at ss -44 deg from transient operating points |
+| 4 | as 3, and in a scratch copy of the r1 deck at ss, 0 C two diode-connected hv PMOS (0.3 um by 10 um) across each R1, one each way, so that a large error across R1 conducts in either direction | the operating point converges (0.29 and 8.4 pS, as with a nodeset); but the pair alone conducts 0.46 pS at ss, 1.0 pS at tt and 2.3 pS at ff at 70 C with 1 mV across (scratch deck of the pair), above R1's ceiling of 0.45 pS, so it was not taken into the circuit |
 
 ## What the runs show
 
@@ -41,7 +42,8 @@ femtoamperes. A small current out of the node (the dummy's junction and channel)
 exponential side, which may be why it helped at ss, 0 C; at tt the same dummy puts its
 on-channel conductances into the feedback node's column of the matrix, a likely reason for the
 lost pivot there (neither explanation was checked further). The mend that remains is in the circuit:
-a defined small current out of each feedback node, or an R1 that is exponential in both
-directions, so that the state is reached from any start. The dummies stay in the committed IA
+a defined small current out of each feedback node, or an element that conducts a large error
+across R1 in either direction while leaking far less than R1 at 70 C (attempt 4 leaked more), so
+that the state is reached from any start. The dummies stay in the committed IA
 until such a mend has been run at every corner, since removing them alone moves the failures from
 tt to ss.
