@@ -1,13 +1,11 @@
 * the control's buffers share the supply through a tie that measures their current
 vtie vdda vddd 0
 
-* the 100 kHz clock goes straight into the control, since no analog node of the macro sees it:
-* through a kit buffer, its edges cost the first 0.3 ms of the ripple bench at tt 3,121 time
-* points and 107 s, against 1,641 points and 39 s without (scratch runs of that deck)
+* clock and reset through kit buffers into the control, reset released at reset_time
 .param reset_time=200u
-vclk clk 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
-
-* reset through a kit buffer into the control, released at reset_time
+vclk clk_source 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
+rclk clk_source clk_pin 1k
+xbclk clk clk_pin vddd 0 sg13g2_buf_1
 vrst rst_source 0 pwl(0 0 {reset_time} 0 {reset_time + 5n} {vdd})
 rrst rst_source rst_pin 1k
 xbrst rst_n rst_pin vddd 0 sg13g2_buf_1
