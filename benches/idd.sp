@@ -4,6 +4,8 @@ Gorlet idle supply current
 
 * supply brought up from zero, reset released at reset_time
 vdd vdda 0 pwl(0 0 10u {vdd})
+* vcm comes up with the supply, since a vcm present before it forward-biases the wells
+vvcm vcm_source 0 pwl(0 0 10u {vcm})
 vsignal hcp hcp_mid 0
 vsignaln hcn hcn_mid 0
 

@@ -3,8 +3,12 @@ Gorlet whole chain on the steep ECG segment
 .include $ROOT/tests/cases/ecg_segment.sp
 .options method=gear itl4=100
 
-* supply brought up from zero in 10 us: the chain starts as it does at power-up, reset held
-vdd vdda 0 pwl(0 0 10u {vdd})
+* supply and vcm on from the start, reset held until reset_time: the run starts from the chain's
+* dc operating point, with the electrodes settled (a power-up leaves about 1 mV on the electrode
+* capacitors, which decays with their 10 ms time constant and walks va; the startup bench takes
+* the power-up)
+vdd vdda 0 {vdd}
+vvcm vcm_source 0 {vcm}
 
 * steep segment on the positive electrode
 xecg hcp hcp_mid ecg_segment delay=0.3m

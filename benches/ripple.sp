@@ -6,8 +6,11 @@ Gorlet whole chain held between levels with square ripple on the supply
 * (sampling) edge is at 5 us, so 5u is in phase with the clock and 0 is inverted
 .param ripple_delay=5u
 
-* supply brought up from zero, with 50 mVpp square ripple locked to the clock from 0.5 ms
-vdd vdda supply_ripple pwl(0 0 10u {vdd} 0.5m {vdd} {0.5m + 5n} {vdd - 0.025})
+* supply and vcm on from the start, reset held until reset_time, so that the run starts from the
+* chain's dc operating point with the electrodes settled (see the main bench); 50 mVpp square
+* ripple locked to the clock from 0.5 ms
+vdd vdda supply_ripple pwl(0 {vdd} 0.5m {vdd} {0.5m + 5n} {vdd - 0.025})
+vvcm vcm_source 0 {vcm}
 vripple supply_ripple 0 pulse(0 0.05 {0.5m + ripple_delay} 5n 5n 4.995u 10u)
 
 * no signal, so va rests where the release of reset leaves it, between two levels

@@ -5,6 +5,8 @@ Gorlet start-up of the comparators and of the chain from a supply ramp
 
 * supply ramp in 10 us, with the 300 mV electrode offset already present
 vdd vdda 0 pwl(0 0 10u {vdd})
+* vcm comes up with the supply, since a vcm present before it forward-biases the wells
+vvcm vcm_source 0 pwl(0 0 10u {vcm})
 vsignal hcp hcp_mid 0
 vsignaln hcn hcn_mid 0
 
