@@ -10,6 +10,7 @@ vsignal hcp hcp_mid 0
 vsignaln hcn hcn_mid 0
 
 .include $ROOT/benches/chain.inc
+.include $ROOT/benches/clock_buffered.inc
 
 .save i(vdd) i(vtie) i(vvcm)
 

@@ -1,11 +1,10 @@
 * the control's buffers share the supply through a tie that measures their current
 vtie vdda vddd 0
 
-* clock and reset through kit buffers into the control, reset released at reset_time
+* the bench drives the clock node clk (clock_source.inc or clock_buffered.inc)
+
+* reset through a kit buffer into the control, released at reset_time
 .param reset_time=200u
-vclk clk_source 0 pulse(0 {vdd} 5u 5n 5n 4.995u 10u)
-rclk clk_source clk_pin 1k
-xbclk clk clk_pin vddd 0 sg13g2_buf_1
 vrst rst_source 0 pwl(0 0 {reset_time} 0 {reset_time + 5n} {vdd})
 rrst rst_source rst_pin 1k
 xbrst rst_n rst_pin vddd 0 sg13g2_buf_1

@@ -15,6 +15,7 @@ xecg hcp hcp_mid ecg_segment delay=0.3m
 vsignaln hcn hcn_mid 0
 
 .include $ROOT/benches/chain.inc
+.include $ROOT/benches/clock_source.inc
 
 .save v(xafe.va) v(xafe.l0) v(xafe.l31) v(req) v(dir)
 

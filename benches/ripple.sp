@@ -18,6 +18,7 @@ vsignal hcp hcp_mid 0
 vsignaln hcn hcn_mid 0
 
 .include $ROOT/benches/chain.inc
+.include $ROOT/benches/clock_source.inc
 
 .save v(req) v(xafe.va) v(xafe.thi) v(xafe.tlo)
 

@@ -11,6 +11,7 @@ vsignal hcp hcp_mid 0
 vsignaln hcn hcn_mid 0
 
 .include $ROOT/benches/chain.inc
+.include $ROOT/benches/clock_buffered.inc
 
 * comparator fixture with its own copy of the threshold path and the same ramp
 * It is wrapped in a subcircuit so that its nodes stay apart from the chain's.

@@ -70,3 +70,10 @@ to three levels of the upswing, so the segment crosses 5 levels up at tt and 6 a
 where its 0.28 mV rise at 600 V/V would cross 11. In the ripple bench, which has no input signal,
 va walks out of its window within 0.3 ms, so the REQs it counts there come from the drift and not
 from the ripple.
+
+## Later finding
+
+The benches have since dropped the trapezoidal rule and its damping for Gear. The drift of about
+2.7 mV/ms at the IA outputs that the whole-chain benches still showed at ff came from the
+power-up, not from the solver: the electrode capacitors keep the charge that the power-up leaves
+on them for their 10 ms time constant (see the note on electrode charge left by the power-up).
