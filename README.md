@@ -47,40 +47,44 @@ project is not signed off yet, and what is still open stands in `signoff/pending
     make main     # the whole chain on the steep ECG segment at the typical corner
 
 `make signoff` runs `signoff run signoff/gorlet.toml`, every bench at every corner, which is what
-CI (`.ci/run`) does after `make test`. On a clean clone on 8 cores CI took 65 minutes at b16f760 (the pending list tracks this) and
-ended with SIGNOFF OPEN: every failing row stood in the pending list. The commits after b16f760
-have not been run whole.
+CI (`.ci/run`) does after `make test`. On a clean clone of b1dbfb5 on 8 cores CI took 82 minutes
+(the pending list tracks this) and ended with SIGNOFF OPEN for gorlet, every failing row standing
+in the pending list, and SIGNOFF PASS for gorlet_ia.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of 67ef05d (`signoff run signoff/gorlet.toml`), at tt
+Figures from `.ci/run` on a clean clone of b1dbfb5 (`signoff run signoff/gorlet.toml`), at tt
 (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives), with the IA
-extracted from its layout and the other blocks on the schematic; where only the worst figure of a
-row is given, it stands in the column of its corner. Rows marked pending stand in `signoff/pending` with their reason. The
-datasheet (`doc/datasheet.md`) has not been brought up to these figures yet.
+extracted from its layout and the other blocks on the schematic, except the rows of the main and
+ripple benches, which come from `signoff sim signoff/gorlet.toml main` and `... ripple` on the
+tree of ffc127a, where both benches start from the chain's dc operating point. Where only the
+worst figure of a row is given, it stands in the column of its corner. Rows marked pending stand
+in `signoff/pending` with their reason. The datasheet (`doc/datasheet.md`) has not been brought up
+to these figures yet.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
 | noise, 0.5 to 150 Hz | at most 3 uVrms | 3.15 | 3.00 | 3.91 | pending |
 | va_noise | at most 2.5 mVrms | 2.91 | 2.60 | 3.20 | pending |
-| zin, 50 Hz, reset open | at least 500 MOhm | 24,162 | 28,669 | 9,966 | met, clean clone of 0407309 |
+| zin, 50 Hz, reset open | at least 500 MOhm | 24,162 | 28,669 | 9,966 | met |
 | gain, 10 Hz, PGA at 12 | 54.56 to 56.56 dB | 55.23 | 55.19 | 54.50 | pending |
-| psrr, 50 Hz | at least 60 dB | 76.3 | 51.0 | 86.5 | pending, clean clone of 0407309 |
-| psrr_mismatch, 4 samples at tt | at least 60 dB | met in all four | | | met, clean clone of 0407309 |
-| stability_ia | at least 60 deg | 95.5 | 37.7 | 96.1 | pending |
+| psrr, 50 Hz | at least 60 dB | 76.3 | 51.0 | 86.5 | pending |
+| psrr_mismatch, 4 samples at tt | at least 60 dB | 74.9 (least) | | | met |
+| stability_ia | at least 60 deg | 95.4 | 37.6 | 96.1 | pending |
 | stability_pga | at least 60 deg | 86.7 | 79.7 | 87.7 | met |
 | stability_shield | at least 60 deg | 131.3 | 127.6 | 138.1 | met |
-| r1_floor, r1_ceiling | 0.1 to 0.45 pS | -41,397 (0 C, 0.45 V pin) and 18,862 (70 C), both transient fallbacks | 0.32 to 8.5 | 0.47 to 1.7 | pending, clean clone of 0407309 |
-| supply | at most 13 uA | 6.16 | | | met |
-| track_typical, track | at most 2 LSB | 1.61 | 1.61 | 1.47 | met in signoff sim after 62a19c2 |
-| crossings | at least 8 | 9 | 9 | 6 | pending, signoff sim after 62a19c2 |
+| r1_floor, r1_ceiling | 0.1 to 0.45 pS | 0.45 to 0.90 at 0 C with the offset reversed; -41,397 (0 C) and up to 19,477 (70 C) from transient fallbacks | 0.32 to 8.5 | 0.47 to 1.7 | pending |
+| supply | at most 13 uA | 6.22 | | | met |
+| track_typical, track | at most 2 LSB | 1.62 | 1.61 | 1.58 | met, signoff sim at ffc127a |
+| crossings | at least 8 | 9 | 9 | 9 | met, signoff sim at ffc127a |
 | threshold, 16 samples, worst | at most 4 mV | | 2.40 | | met |
 | trim_span_hi/lo, 16 samples, least | at least 20 mV | | 21.71/21.83 | | met |
 | cmp_delay_l0/l31, worst | at most 2 us | | 1.75/1.17 | | met |
-| startup | at most 50 us | 22.6 | 29.0 | 25.8 | met |
-| chain_startup | at most 640 us | 73 | 125 | none | pending, signoff sim after 62a19c2 |
-| ripple | no REQ | no result | 0 | | pending |
-| low_corner (stretch), 70 C | at most 0.5 Hz | 1.60 | | | missed |
+| startup | at most 50 us | 22.7 | 29.0 | 25.8 | met |
+| chain_startup | at most 640 us | 73 | 125 | none | pending |
+| ripple, in phase with the clock | no REQ | 0 | 1 | 0 | pending, signoff sim at ffc127a |
+| low_corner (stretch), 70 C | at most 0.5 Hz | 8.21 (transient fallback) | 0.54 | 0.98 | missed |
+| cmrr (stretch), 16 samples at tt | at least 80 dB | 58.6 (least) | | | missed |
 | IA alone, gain at 10 Hz (extracted) | 33.5 to 34.5 dB | 33.91 | 33.83 | 33.52 | met |
 | IA core area | reported | 99,079 um2 | | | |
 

@@ -36,7 +36,12 @@ The main bench (track, crossings) and the ripple bench (ripple, ripple_phases) d
 on a signal and with its input held between levels, not at power-up. Both now start from the
 chain's dc operating point with the supply and vcm on and reset held until reset_time, so the
 electrodes start settled; no node is tied and the stimulus is unchanged. The operating point with
-reset held converges by dynamic gmin stepping (a scratch copy of the main deck at tt). The startup
+reset held converges by dynamic gmin stepping: in `signoff sim signoff/gorlet.toml main` and
+`... ripple` on the tree of ffc127a no run fell back to a transient operating point. There the
+main bench crossed 9 levels at tt, ss and ff (6 at ff in the clean-clone run of b1dbfb5), and the
+ripple bench in phase with the clock counted no false REQ at tt and ff (4 at ff before) and one
+at ss, which the supply square itself causes (see the ripple row of the pending list); at the
+other phases one run at ff still counts one (ripple_phases). The startup
 bench keeps the power-up from zero, so chain_startup still sees the electrodes settle at ff; a
 power-up with a smaller swing of vsh, or with pins whose capacitances match, is the circuit's
 part of that row and is not done yet.
