@@ -47,9 +47,9 @@ project is not signed off yet, and what is still open stands in `signoff/pending
     make main     # the whole chain on the steep ECG segment at the typical corner
 
 `make signoff` runs `signoff run signoff/gorlet.toml`, every bench at every corner, which is what
-CI (`.ci/run`) does after `make test`. On a clean clone of b1dbfb5 on 8 cores CI took 82 minutes
+CI (`.ci/run`) does after `make test`. On a clean clone of f5a7b19 on 8 cores CI took 56 minutes
 (the pending list tracks this) and ended with SIGNOFF OPEN for gorlet, every failing row standing
-in the pending list, and SIGNOFF PASS for gorlet_ia.
+in the pending list, and SIGNOFF PASS for gorlet_ia; its figures are those of the table below.
 
 ## Results
 
