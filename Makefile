@@ -10,13 +10,10 @@ BUILD := build
 
 all: rtl stimulus layout
 
-rtl: $(BUILD)/rtl/lc_ctrl_cosim.vvp $(BUILD)/rtl/tb_lc_ctrl.vvp $(BUILD)/rtl/tb_reset.vvp
+rtl: $(BUILD)/rtl/lc_ctrl_cosim.vvp $(BUILD)/rtl/tb_lc_ctrl.vvp $(BUILD)/rtl/tb_reset.vvp \
+	$(BUILD)/rtl/replay_phases.vvp
 
-$(BUILD)/rtl/lc_ctrl_cosim.vvp: benches/logic/lc_ctrl_cosim.sv $(RTL)
-	mkdir -p $(@D)
-	$(IVERILOG) -g2012 -o $@ $^
-
-$(BUILD)/rtl/tb_%.vvp: benches/logic/tb_%.sv $(RTL)
+$(BUILD)/rtl/%.vvp: benches/logic/%.sv $(RTL)
 	mkdir -p $(@D)
 	$(IVERILOG) -g2012 -o $@ $^
 

@@ -62,26 +62,29 @@ alterparam lo0 = $&lo0
 alterparam hi31 = $&hi31
 alterparam lo31 = $&lo31
 alterparam first = 0
+
+* the second run moves to L31 as soon as the steps at L0 are done
+alterparam seg = 300u
 reset
-tran 10n 1.45m 0 0.5u
+tran 10n 0.55m 0 0.5u
 meas tran hr0 when v(cmp_hi)=v(half) rise=1 from=150u to=170u > /dev/null
 meas tran hf0 when v(cmp_hi)=v(half) fall=1 from=170u to=190u > /dev/null
 meas tran lr0 when v(cmp_lo)=v(half) rise=1 from=210u to=230u > /dev/null
 meas tran lf0 when v(cmp_lo)=v(half) fall=1 from=230u to=250u > /dev/null
-meas tran hr31 when v(cmp_hi)=v(half) rise=1 from=1.35m to=1.37m > /dev/null
-meas tran hf31 when v(cmp_hi)=v(half) fall=1 from=1.37m to=1.39m > /dev/null
-meas tran lr31 when v(cmp_lo)=v(half) rise=1 from=1.41m to=1.43m > /dev/null
-meas tran lf31 when v(cmp_lo)=v(half) fall=1 from=1.43m to=1.45m > /dev/null
+meas tran hr31 when v(cmp_hi)=v(half) rise=1 from=450u to=470u > /dev/null
+meas tran hf31 when v(cmp_hi)=v(half) fall=1 from=470u to=490u > /dev/null
+meas tran lr31 when v(cmp_lo)=v(half) rise=1 from=510u to=530u > /dev/null
+meas tran lf31 when v(cmp_lo)=v(half) fall=1 from=530u to=550u > /dev/null
 let d0 = vector(4)
 let d0[0] = hr0 - 150u
 let d0[1] = hf0 - 170u
 let d0[2] = lr0 - 210u
 let d0[3] = lf0 - 230u
 let d31 = vector(4)
-let d31[0] = hr31 - 1.35m
-let d31[1] = hf31 - 1.37m
-let d31[2] = lr31 - 1.41m
-let d31[3] = lf31 - 1.43m
+let d31[0] = hr31 - 450u
+let d31[1] = hf31 - 470u
+let d31[2] = lr31 - 510u
+let d31[3] = lf31 - 530u
 let tpd_l0 = vecmax(d0) * 1e6
 let tpd_l31 = vecmax(d31) * 1e6
 echo "tpd_l0_us = $&tpd_l0"

@@ -7,6 +7,9 @@ gorlet loop stability of the ia, the pga and the shield follower
 * ia state and its double injection at the ota outputs, set by the control section
 .param ia_reset=1 ia_mode=1 ia_probe=0 ia_current=0
 
+* each operating point goes straight to gmin stepping, as in the other small-signal benches
+.options noopiter
+
 * references and supply
 vdda vdda 0 {vdd}
 vvcm vcm_source 0 {vcm}

@@ -1,22 +1,8 @@
-Gorlet start-up of the comparators and of the chain from a supply ramp
-.include $ROOT/analog/gorlet_afe.sp
-
+Gorlet start-up of the self-biased comparators from a supply ramp
 .options method=gear
 
-* supply ramp in 10 us, with the 300 mV electrode offset already present
-vdd vdda 0 pwl(0 0 10u {vdd})
-* vcm comes up with the supply, since a vcm present before it forward-biases the wells
-vvcm vcm_source 0 pwl(0 0 10u {vcm})
-vsignal hcp hcp_mid 0
-vsignaln hcn hcn_mid 0
-
-.include $ROOT/benches/chain.inc
-.include $ROOT/benches/clock_buffered.inc
-
-* comparator fixture with its own copy of the threshold path and the same ramp
-* It is wrapped in a subcircuit so that its nodes stay apart from the chain's.
+* the threshold path of gorlet_afe with its references, supply ramped in 10 us
 .param vsupply={vdd} vsupply_start=0 vsupply_ramp=10u
-.subckt comparator_startup
 .include $ROOT/benches/trim/circuit.sp
 
 * both thresholds at L16 and va 5 mV above it, mid trim, cal off
@@ -42,41 +28,31 @@ rcl1 code_low code_lo1_pin 1k
 rcl2 code_low code_lo2_pin 1k
 rcl3 code_low code_lo3_pin 1k
 rcl4 code_high code_lo4_pin 1k
-.ends comparator_startup
-xcomparators comparator_startup
 
-.save v(xafe.va) v(vcm) v(xcomparators.vdda) v(xcomparators.cmp_hi) v(xcomparators.cmp_lo)
+.save v(vdda) v(cmp_hi) v(cmp_lo)
 
-* Helper measures go to /dev/null, so that the log holds the two figures alone. A
-* comparator or a chain that has not settled by the end prints no figure.
+* Helper measures go to /dev/null, so that the log holds the figure alone. Comparators that
+* have not settled by the end, four times the limit, print no figure. The step stays at most
+* 0.1 us: with 0.5 us the ss power-up stopped with a time step too small at 3.6 us, with the
+* supply near 0.4 V.
 .control
-tran 0.5u 1m
+tran 0.1u 200u
 let stop_time = time[length(time) - 1]
-if stop_time < 1m
+if stop_time < 200u
   echo "transient stopped at $&stop_time s"
 else
-  meas tran supply_end find v(xcomparators.vdda) at=1m > /dev/null
+  meas tran supply_end find v(vdda) at=200u > /dev/null
   let high_band = 0.9 * supply_end
   let low_band = 0.1 * supply_end
-  meas tran hi_end find v(xcomparators.cmp_hi) at=1m > /dev/null
-  meas tran lo_end find v(xcomparators.cmp_lo) at=1m > /dev/null
-  meas tran hi_last when v(xcomparators.cmp_hi)=$&high_band rise=last > /dev/null
-  meas tran lo_last when v(xcomparators.cmp_lo)=$&low_band fall=last > /dev/null
+  meas tran hi_end find v(cmp_hi) at=200u > /dev/null
+  meas tran lo_end find v(cmp_lo) at=200u > /dev/null
+  meas tran hi_last when v(cmp_hi)=$&high_band rise=last > /dev/null
+  meas tran lo_last when v(cmp_lo)=$&low_band fall=last > /dev/null
   if hi_end > high_band & lo_end < low_band
     let settle = 1e6 * max(hi_last, lo_last)
     echo "settle_us = $&settle"
   else
-    echo "comparators not settled at 1 ms: cmp_hi $&hi_end V, cmp_lo $&lo_end V"
-  end
-
-  let error = abs(v(xafe.va) - v(vcm))
-  meas tran error_end find error at=1m > /dev/null
-  if error_end < 7.5m
-    meas tran chain_last when error=7.5m cross=last > /dev/null
-    let chain_settle = 1e6 * chain_last
-    echo "chain_settle_us = $&chain_settle"
-  else
-    echo "chain not settled at 1 ms: va is $&error_end V from vcm"
+    echo "comparators not settled at 200 us: cmp_hi $&hi_end V, cmp_lo $&lo_end V"
   end
 end
 .endc

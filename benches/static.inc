@@ -10,3 +10,7 @@ rcl2 vdda cl2 1k
 rcl3 vdda cl3 1k
 rcl4 cl4 0 1k
 rrst fe_rst 0 1k
+
+* each operating point goes straight to gmin stepping: the plain Newton attempt does not converge
+* on the chain within its 500 iterations and cost about a third of each run (psrr at tt)
+.options noopiter

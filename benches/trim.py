@@ -17,9 +17,22 @@ EDGE = 5e-9
 START = 150e-6
 TRIM_STEP = 30e-6
 SETTLE = 40e-6
-RAMP = 1e-3
-WINDOW = 0.045
+# va ramps by 90 mV a millisecond, so a comparator delay of 2 us shifts a flip point by 0.18 mV
+SLOPE = 90.0
+# windows of the ramps as (centre, half-width) about their level, narrow ones first and wide
+# ones when a flip falls outside; codes 0 and 15 move the threshold by about +24 and -24 mV
+NARROW_WINDOWS = {"after": (0.0, 0.008), "before": (0.0, 0.012), "code0": (0.024, 0.012),
+                  "code7": (0.0, 0.012), "code15": (-0.024, 0.012)}
+WIDE_WINDOWS = {"after": (0.0, 0.0225), "before": (0.0, 0.0225), "code0": (0.0, 0.045),
+                "code7": (0.0, 0.0225), "code15": (0.0, 0.045)}
+# largest time steps: a cal decision is read at the end of its step, and a ramp's flip point
+# moves by 0.03 mV against a 1 us step at 2 us (0.16 mV at 4 us)
+CAL_STEP = 10e-6
+RAMP_STEP = 2e-6
 SOURCE_EDGE = 1e-6
+# a plain Newton start never converges on this circuit, so the operating point goes straight to
+# gmin stepping
+OPTIONS = "method=gear reltol=1e-4 noopiter"
 CAL_CODE = 16
 MID_CODE = 8
 # the ladder's error over mismatch may peak between the ends
@@ -40,6 +53,10 @@ LOG_FAILURE = re.compile(r"^\s*(error|fatal)\b|error:|timestep too small|simulat
 
 class MeasurementError(Exception):
     """A figure that can't be measured from what the simulator wrote."""
+
+
+class OutsideWindow(MeasurementError):
+    """No flip inside a ramp's window."""
 
 
 def level(tap, vcm):
@@ -101,7 +118,7 @@ def first_crossing(time, values, threshold, start, stop, rising):
     before the window is not mistaken for none."""
     before = value_at(time, values, start)
     if (before >= threshold) if rising else (before <= threshold):
-        raise MeasurementError(f"already past {threshold:g} at {start:g} s")
+        raise OutsideWindow(f"already past {threshold:g} at {start:g} s")
     previous_time, previous = start, before
     for now, value in zip(time, values):
         if now <= start:
@@ -111,7 +128,7 @@ def first_crossing(time, values, threshold, start, stop, rising):
         if (previous < threshold <= value) if rising else (previous > threshold >= value):
             return previous_time + (threshold - previous) / (value - previous) * (now - previous_time)
         previous_time, previous = now, value
-    raise MeasurementError(f"no {'rising' if rising else 'falling'} crossing of {threshold:g} "
+    raise OutsideWindow(f"no {'rising' if rising else 'falling'} crossing of {threshold:g} "
                            f"between {start:g} and {stop:g} s")
 
 
@@ -204,7 +221,8 @@ def deck(title, header, netlist, sources, stop, step, data):
     lines = [title, f".include {header}", f".include {netlist}"]
     lines += [f".include {path}" for path in kit_cells(netlist)]
     lines += [f".include {path}" for path in missing_blocks(netlist)]
-    lines += [".param vsupply={vdd} vsupply_start={vdd} vsupply_ramp=1n", f".include {CIRCUIT}", ".options method=gear reltol=1e-4", *sources,
+    lines += [".param vsupply={vdd} vsupply_start={vdd} vsupply_ramp=1n", f".include {CIRCUIT}",
+              f".options {OPTIONS}", *sources,
               ".save " + " ".join(f"v({name})" for name in SIGNALS),
               ".control", "set wr_singlescale", "set wr_vecnames",
               f"tran {step:.6g} {stop:.9g} 0 {step:.6g}",
@@ -258,7 +276,7 @@ def trim(folder, header, netlist, vcm):
     sources = logic_sources(code_schedule(segments), TRIM_VDD)
     sources.append(f"vva va_source 0 {vcm}")
     stop = START + 16 * TRIM_STEP
-    simulate(folder, "cal", deck("trim in cal mode", header, netlist, sources, stop, 0.5e-6, "cal.txt"))
+    simulate(folder, "cal", deck("trim in cal mode", header, netlist, sources, stop, CAL_STEP, "cal.txt"))
     record = read_table(folder / "cal.txt", SIGNALS)
     middle = TRIM_VDD / 2
     samples = [START + (code + 1) * TRIM_STEP - 1e-6 for code in range(16)]
@@ -267,34 +285,57 @@ def trim(folder, header, netlist, vcm):
     return first_flip(high), first_flip(low), fingerprint(record, START - 1e-6)
 
 
-def ramps(folder, header, netlist, vcm, vdd, code_hi, code_lo):
-    """Threshold ramps at the corner. Returns the flip points by (label, tap) and a fingerprint."""
+def ramp_plan(code_hi, code_lo, windows):
+    """(label, tap, trim_hi, trim_lo, centre, half-width) of each ramp, in the order run."""
     plan = [("after", tap, code_hi, code_lo) for tap in TAPS]
     plan += [("before", tap, MID_CODE, MID_CODE) for tap in TAPS]
     plan += [(f"code{code}", 16, code, code) for code in (0, 7, 15)]
-    length = SETTLE + RAMP
-    segments, points = [], [(0.0, level(plan[0][1], vcm) - WINDOW)]
-    for index, (label, tap, trim_hi, trim_lo) in enumerate(plan):
-        start = START + index * length if index else 0.0
+    return [(*entry, *windows[entry[0]]) for entry in plan]
+
+
+def ramp_times(plan):
+    """Start of each segment, the span of its ramp, and the end of the run."""
+    starts, spans, now = [], [], START
+    for index, (*_, half) in enumerate(plan):
+        starts.append(now if index else 0.0)
+        ramp_start = now + SETTLE
+        now = ramp_start + 2 * half / SLOPE
+        spans.append((ramp_start, now))
+    return starts, spans, now
+
+
+def ramps(folder, header, netlist, vcm, vdd, plan, name):
+    """Threshold ramps at the corner. Returns the flip points by (label, tap) and a fingerprint."""
+    starts, spans, stop = ramp_times(plan)
+    segments, points = [], []
+    for index, ((label, tap, trim_hi, trim_lo, centre, half), start, (ramp_start, ramp_stop)) in \
+            enumerate(zip(plan, starts, spans)):
         segments.append((start, tap, tap, trim_hi, trim_lo, 0))
-        low, high = level(tap, vcm) - WINDOW, level(tap, vcm) + WINDOW
-        if index:
-            points.append((start + SOURCE_EDGE, low))
-        ramp_start = (START if not index else start) + SETTLE
-        points += [(ramp_start, low), (ramp_start + RAMP, high)]
+        low, high = level(tap, vcm) + centre - half, level(tap, vcm) + centre + half
+        points.append((start + SOURCE_EDGE if index else 0.0, low))
+        points += [(ramp_start, low), (ramp_stop, high)]
     sources = logic_sources(code_schedule(segments), vdd)
     sources.append("vva va_source 0 pwl(" + " ".join(f"{t:.9g} {v:.6g}" for t, v in points) + ")")
-    stop = START + len(plan) * length
-    simulate(folder, "ramps", deck("threshold ramps", header, netlist, sources, stop, RAMP / 500,
-                                   "ramps.txt"))
-    record = read_table(folder / "ramps.txt", SIGNALS)
+    simulate(folder, name, deck("threshold ramps", header, netlist, sources, stop, RAMP_STEP,
+                                f"{name}.txt"))
+    record = read_table(folder / f"{name}.txt", SIGNALS)
     flips = {}
-    for index, (label, tap, _, _) in enumerate(plan):
-        ramp_start = (START if not index else START + index * length) + SETTLE
-        window = (ramp_start, ramp_start + RAMP)
+    for (label, tap, *_), window in zip(plan, spans):
         flips[("hi", label, tap)] = flip_point(record, "cmp_hi", True, vdd / 2, *window)
         flips[("lo", label, tap)] = flip_point(record, "cmp_lo", False, vdd / 2, *window)
     return flips, fingerprint(record, START - 1e-6)
+
+
+def thresholds(folder, header, netlist, vcm, vdd, code_hi, code_lo):
+    """Flip points over the narrow windows, or over the wide ones when one falls outside."""
+    try:
+        return ramps(folder, header, netlist, vcm, vdd,
+                     ramp_plan(code_hi, code_lo, NARROW_WINDOWS), "ramps")
+    except OutsideWindow as error:
+        print(f"trim: {error} in the narrow windows, ramps rerun over the wide ones",
+              file=sys.stderr)
+    return ramps(folder, header, netlist, vcm, vdd,
+                 ramp_plan(code_hi, code_lo, WIDE_WINDOWS), "ramps_wide")
 
 
 def figures(flips, vcm, code_hi, code_lo):
@@ -328,7 +369,7 @@ def main():
     trim_header = folder / "header_trim.spice"
     trim_header.write_text(header_at(header.read_text(), TRIM_TEMP, TRIM_VDD))
     code_hi, code_lo, before = trim(folder, trim_header, netlist, vcm)
-    flips, after = ramps(folder, header, netlist, vcm, vdd, code_hi, code_lo)
+    flips, after = thresholds(folder, header, netlist, vcm, vdd, code_hi, code_lo)
     if abs(after / before - 1) > FINGERPRINT_TOLERANCE:
         raise MeasurementError(f"the corner run drew other mismatch than the trim run "
                                f"({before:.6f} against {after:.6f})")

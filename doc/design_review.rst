@@ -45,7 +45,7 @@ entry says so and the item stands in the pending list.
      - serious
      - fe_rst shorts R1 and R2. It is high during reset, after 20 ms at an end of the ladder,
        and after 2.6 s without a crossing.
-     - start-up bench brings the chain up from a supply ramp with 300 mV offset (row
+     - idd bench brings the chain up from a supply ramp with 300 mV offset (row
        ``chain_startup``), which is pending: va leaves VCM after release while the IA outputs
        drift in the transient. The two stabiliser triggers and the electrode-step run come
        with the baseline stabiliser and are pending.
@@ -89,9 +89,9 @@ entry says so and the item stands in the pending list.
        glitch from a supply edge just before the sampling edge is never sampled there. Sampled
        in every period, such a glitch passes the two-edge rule.
      - serious
-     - The ripple bench is also run with the square inverted and with its rising or falling
-       edge 2 us and 0.5 us before the sampling edge.
-     - row ``ripple_phases``, five phases at every corner.
+     - The control is also replayed on the ripple run's comparator outputs with the square
+       inverted and with its rising or falling edge 2 us and 0.5 us before the sampling edge.
+     - row ``ripple_phases``, five phases of 2 ms at every corner.
    * - S2
      - At p = 31 with va above L31, cmp_hi stays high and the two-edge rule would send a REQ
        on every other edge while p cannot move.

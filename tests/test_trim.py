@@ -166,3 +166,58 @@ def test_simulate_failure_raises(tmp_path, monkeypatch):
     monkeypatch.setattr(trim.subprocess, "run", lambda *args, **kwargs: Result())
     with pytest.raises(trim.MeasurementError):
         trim.simulate(tmp_path, "cal", "* deck\n")
+
+
+def test_ramp_times_follow_each_window():
+    plan = [("after", 0, 7, 7, 0.0, 0.0225), ("code0", 16, 0, 0, 0.024, 0.045)]
+    starts, spans, stop = trim.ramp_times(plan)
+    # 45 mV at 90 mV/ms is 0.5 ms, after the settling time of each segment
+    first = trim.START + trim.SETTLE
+    assert starts == [0.0, pytest.approx(first + 0.5e-3)]
+    assert spans[0] == (pytest.approx(first), pytest.approx(first + 0.5e-3))
+    assert spans[1][0] == pytest.approx(first + 0.5e-3 + trim.SETTLE)
+    assert stop == pytest.approx(first + 0.5e-3 + trim.SETTLE + 1e-3)
+
+
+@pytest.mark.parametrize("windows", [trim.NARROW_WINDOWS, trim.WIDE_WINDOWS])
+def test_ramp_plan_windows(windows):
+    plan = trim.ramp_plan(6, 9, windows)
+    assert [entry[0] for entry in plan].count("after") == len(trim.TAPS)
+    assert all(entry[2:4] == (6, 9) for entry in plan if entry[0] == "after")
+    assert all(entry[2:4] == (trim.MID_CODE,) * 2 for entry in plan if entry[0] == "before")
+    assert {entry[0]: entry[4:] for entry in plan} == windows
+
+
+def test_narrow_windows_lie_inside_the_wide_ones():
+    for label, (centre, half) in trim.NARROW_WINDOWS.items():
+        wide_centre, wide_half = trim.WIDE_WINDOWS[label]
+        assert wide_centre - wide_half <= centre - half < centre + half <= wide_centre + wide_half
+
+
+@pytest.mark.parametrize("values", [[0.0, 0.2, 0.4], [0.9, 1.0, 1.1]])
+def test_flip_outside_the_window_is_told_apart(values):
+    with pytest.raises(trim.OutsideWindow):
+        trim.first_crossing([0.0, 1.0, 2.0], values, 0.6, 0.0, 2.0, True)
+
+
+def test_thresholds_fall_back_to_the_wide_windows(monkeypatch):
+    runs = []
+
+    def fake_ramps(folder, header, netlist, vcm, vdd, plan, name):
+        runs.append((name, {entry[0]: entry[4:] for entry in plan}))
+        if name == "ramps":
+            raise trim.OutsideWindow("no rising crossing")
+        return {"flips": name}, 1.0
+
+    monkeypatch.setattr(trim, "ramps", fake_ramps)
+    assert trim.thresholds(None, None, None, 0.6, 1.2, 7, 8) == ({"flips": "ramps_wide"}, 1.0)
+    assert runs == [("ramps", trim.NARROW_WINDOWS), ("ramps_wide", trim.WIDE_WINDOWS)]
+
+
+def test_thresholds_keep_other_failures(monkeypatch):
+    def fake_ramps(*args):
+        raise trim.MeasurementError("ngspice ramps exited with 1")
+
+    monkeypatch.setattr(trim, "ramps", fake_ramps)
+    with pytest.raises(trim.MeasurementError):
+        trim.thresholds(None, None, None, 0.6, 1.2, 7, 8)

@@ -2,7 +2,8 @@
 
 * supplies and references
 vdd vdda 0 pwl(0 {vsupply_start} {vsupply_ramp} {vsupply})
-vvcm vcm_source 0 {vcm}
+* vcm rises in proportion with the supply, since a vcm present before it forward-biases the wells
+vvcm vcm_source 0 pwl(0 {vcm*vsupply_start/vsupply} {vsupply_ramp} {vcm})
 rvcm vcm_source vcm 2k
 iibias vdda ibias {ibias}
 

@@ -41,7 +41,8 @@ reset held converges by dynamic gmin stepping: in `signoff sim signoff/gorlet.to
 main bench crossed 9 levels at tt, ss and ff (6 at ff in the clean-clone run of b1dbfb5), and the
 ripple bench in phase with the clock counted no false REQ at tt and ff (4 at ff before) and one
 at ss, which the supply square itself causes (see the ripple row of the pending list); at the
-other phases one run at ff still counts one (ripple_phases). The startup
-bench keeps the power-up from zero, so chain_startup still sees the electrodes settle at ff; a
-power-up with a smaller swing of vsh, or with pins whose capacitances match, is the circuit's
-part of that row and is not done yet.
+other phases one run at ff still counts one (ripple_phases, then five runs of their own; the
+phases are now replayed on the ripple run's record). The idd bench keeps the chain's power-up from
+zero (it moved there from the start-up bench, which now runs the comparators alone), so
+chain_startup still sees the electrodes settle at ff; a power-up with a smaller swing of vsh, or
+with pins whose capacitances match, is the circuit's part of that row and is not done yet.

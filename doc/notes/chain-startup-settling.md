@@ -41,3 +41,7 @@ IA inputs by less than 0.1 mV in this run.
 
 None yet. The row of the chain start-up stays unmeasured until the drift after reset release is
 explained, either as an artefact of the capacitor integration or as a fault of the circuit.
+
+The bench has changed since. The chain's power-up now runs alone in the idd bench (gear
+integration, 700 us, reset released at 200 us), which also gives the supply current, and the
+start-up bench brings up the comparator threshold path alone for 200 us.
