@@ -10,9 +10,10 @@ window.
 requests: the number of rising edges of REQ within the window, for a bench whose input never
 crosses a level.
 
-phases: the requests of the ripple bench at five phases of the supply square against the sampling
-edge. The control's recorded inputs are replayed in Icarus into six copies of its RTL, each
-clocked at its own phase, the sixth at the run's own phase as a check on the co-simulation.
+phases: whether the ripple bench has a false REQ at five phases of the supply square against the
+sampling edge, and at how many. The control's recorded inputs are replayed in Icarus into six
+copies of its RTL, each clocked at its own phase, the sixth at the run's own phase as a check on
+the co-simulation.
 """
 import argparse
 import os
@@ -226,14 +227,15 @@ def replay(events_path, offsets, count, start, stop):
 
 
 def phases(time, record, vdd, start, stop, cosim_edges, folder, record_delay=RECORD_DELAY):
-    """False REQ counts at each phase; cosim_edges are the co-simulation's own REQ rising edges.
+    """Whether each phase has a false REQ, and how many of the five do.
 
-    The replay is exact up to the first false REQ, of a copy or of the co-simulation: until then
-    no code moves, and the record's analog waveforms are those of a run at the copy's phase.
-    After the co-simulation's own first false REQ its taps move and the record no longer holds
-    for the other phases, so the copies are counted up to that instant, and a count past a
-    copy's first is only indicative. When no copy has a false REQ by then, the phases are
-    undecided and no figure is given.
+    cosim_edges are the co-simulation's own REQ rising edges. The replay is exact up to the
+    first false REQ, of a copy or of the co-simulation: until then no code moves, and the
+    record's analog waveforms are those of a run at the copy's phase. After a copy's first false
+    REQ its codes move and the record's taps don't, so only the first is counted. After the
+    co-simulation's own first false REQ its taps move and the record no longer holds for the
+    other phases, so the copies are read up to that instant; when none has a false REQ by then,
+    the phases are undecided and no figure is given.
     """
     cover(time, start, stop)
     changes = digitise(time, record, vdd / 2)
@@ -258,8 +260,8 @@ def phases(time, record, vdd, start, stop, cosim_edges, folder, record_delay=REC
         print(f"events: phases counted up to the co-simulation's own false REQ at {horizon:.9g} s",
               file=sys.stderr)
 
-    result = {f"false_req_{name}": number for name, number in shifted.items()}
-    result["phase_false_req"] = max(shifted.values())
+    result = {f"false_req_{name}": min(number, 1) for name, number in shifted.items()}
+    result["phase_false_req"] = sum(result.values())
     return result
 
 

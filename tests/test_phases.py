@@ -93,27 +93,27 @@ def test_quiet_inputs_give_no_request_at_any_phase(tmp_path):
                       "false_req_8us": 0, "false_req_9p5us": 0, "phase_false_req": 0}
 
 
-@pytest.mark.parametrize("twice, once", [("9p5us", "8us"), ("8us", "9p5us")])
-def test_worst_phase_picked_in_either_order(tmp_path, twice, once):
+@pytest.mark.parametrize("first, second", [("9p5us", "8us"), ("8us", "9p5us")])
+def test_phases_with_a_request_are_counted_once_each(tmp_path, first, second):
     # A pulse of 10.2 us holds two sampling edges of the copy whose edge falls 0.1 us after it
-    # starts, and one of every other copy.
+    # starts, and one of every other copy; the first copy sees two such pulses, counted once.
     edge_in_period = {"9p5us": 0.5e-6, "8us": 2.0e-6}
     pulses = []
-    for name, starts in ((twice, (60e-6, 100e-6)), (once, (140e-6,))):
+    for name, starts in ((first, (60e-6, 100e-6)), (second, (140e-6,))):
         for start in starts:
             rise = start + edge_in_period[name] - 0.1e-6
             pulses.append((rise, rise + 10.2e-6))
     result = replay(tmp_path, hi_pulses=sorted(pulses))
-    assert result[f"false_req_{twice}"] == 2
-    assert result[f"false_req_{once}"] == 1
+    assert result[f"false_req_{first}"] == 1
+    assert result[f"false_req_{second}"] == 1
     assert result["phase_false_req"] == 2
-    others = {"0us", "3us", "4p5us", "8us", "9p5us"} - {twice, once}
+    others = {"0us", "3us", "4p5us", "8us", "9p5us"} - {first, second}
     assert all(result[f"false_req_{name}"] == 0 for name in others)
 
 
 def test_low_comparator_counts_too(tmp_path):
     result = replay(tmp_path, lo_pulses=[(102.5e-6, 123e-6)], cosim_edges=[190e-6])
-    assert result["phase_false_req"] == 1
+    assert result.pop("phase_false_req") == 5
     assert all(value == 1 for value in result.values())
 
 
