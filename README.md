@@ -47,17 +47,20 @@ project is not signed off yet, and what is still open stands in `signoff/pending
     make main     # the whole chain on the steep ECG segment at the typical corner
 
 `make signoff` runs `signoff run signoff/gorlet.toml`, every bench at every corner, which is what
-CI (`.ci/run`) does after `make test`. On a clean clone of f5a7b19 on 8 cores CI took 56 minutes
-(the pending list tracks this) and ended with SIGNOFF OPEN for gorlet, every failing row standing
-in the pending list, and SIGNOFF PASS for gorlet_ia; its figures are those of the table below.
+CI (`.ci/run`) does after `make test`. On a clean clone of 87ab13b on 8 cores CI took 44 minutes
+and 18,267 core-seconds, ending with SIGNOFF OPEN for gorlet, every failing row standing in the
+pending list, and SIGNOFF PASS for gorlet_ia. The core-seconds went to trim (7,545, 16 samples at
+three corners), ripple (2,910), main (2,067), cmrr (1,808), idd (961), psrr (736), stab (712),
+gain (331), noise (228), delay (201, and 188 for its planted fault), hp (114), startup (112), r1
+(108) and zin (62). That is over the aim of 30 minutes and 3 core-hours, and the pending list
+tracks it.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of b1dbfb5 (`signoff run signoff/gorlet.toml`), at tt
+Figures from `.ci/run` on a clean clone of 87ab13b (`signoff run signoff/gorlet.toml`), at tt
 (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives), with the IA
-extracted from its layout and the other blocks on the schematic, except the rows of the main and
-ripple benches, which come from `signoff sim signoff/gorlet.toml main` and `... ripple` on the
-tree of ffc127a, where both benches start from the chain's dc operating point. Where only the
+extracted from its layout and the other blocks on the schematic. The ripple_phases row counts the
+phases with a false REQ as f49aeb7 does, replayed on that run's ripple records. Where only the
 worst figure of a row is given, it stands in the column of its corner. Rows marked pending stand
 in `signoff/pending` with their reason. The datasheet (`doc/datasheet.md`) has not been brought up
 to these figures yet.
@@ -68,22 +71,24 @@ to these figures yet.
 | va_noise | at most 2.5 mVrms | 2.91 | 2.60 | 3.20 | pending |
 | zin, 50 Hz, reset open | at least 500 MOhm | 24,162 | 28,669 | 9,966 | met |
 | gain, 10 Hz, PGA at 12 | 54.56 to 56.56 dB | 55.23 | 55.19 | 54.50 | pending |
-| psrr, 50 Hz | at least 60 dB | 76.3 | 51.0 | 86.5 | pending |
+| psrr, 50 Hz | at least 60 dB | 76.3 | 51.0 | 86.6 | pending |
 | psrr_mismatch, 4 samples at tt | at least 60 dB | 74.9 (least) | | | met |
 | stability_ia | at least 60 deg | 95.4 | 37.6 | 96.1 | pending |
 | stability_pga | at least 60 deg | 86.7 | 79.7 | 87.7 | met |
 | stability_shield | at least 60 deg | 131.3 | 127.6 | 138.1 | met |
 | r1_floor, r1_ceiling | 0.1 to 0.45 pS | 0.45 to 0.90 at 0 C with the offset reversed; -41,397 (0 C) and up to 19,477 (70 C) from transient fallbacks | 0.32 to 8.5 | 0.47 to 1.7 | pending |
-| supply | at most 13 uA | 6.22 | | | met |
-| track_typical, track | at most 2 LSB | 1.62 | 1.61 | 1.58 | met, signoff sim at ffc127a |
-| crossings | at least 8 | 9 | 9 | 9 | met, signoff sim at ffc127a |
-| threshold, 16 samples, worst | at most 4 mV | | 2.40 | | met |
-| trim_span_hi/lo, 16 samples, least | at least 20 mV | | 21.71/21.83 | | met |
+| supply | at most 13 uA | 6.21 | | | met |
+| track_typical, track | at most 2 LSB | 1.62 | 1.62 | 1.57 | met |
+| crossings | at least 8 | 9 | 9 | 9 | met |
+| threshold, 16 samples, worst | at most 4 mV | 2.39 | | | met |
+| trim_span_hi/lo, 16 samples, least | at least 20 mV | | 21.71/21.81 | | met |
 | cmp_delay_l0/l31, worst | at most 2 us | | 1.75/1.17 | | met |
-| startup | at most 50 us | 22.7 | 29.0 | 25.8 | met |
+| startup | at most 50 us | 23.3 | 29.4 | 18.9 | met |
 | chain_startup | at most 640 us | 73 | 125 | none | pending |
-| ripple, in phase with the clock | no REQ | 0 | 1 | 0 | pending, signoff sim at ffc127a |
-| low_corner (stretch), 70 C | at most 0.5 Hz | 8.21 (transient fallback) | 0.54 | 0.98 | missed |
+| ripple, in phase with the clock | no REQ | 0 | 1 | 0 | pending |
+| ripple_phases, phases with a false REQ | none of 5 | 0 | 3 | 1 | pending |
+| lsb | 14.7 to 15.3 mV | 15.00 | 14.99 | 14.98 | met |
+| low_corner (stretch), 70 C | at most 0.5 Hz | 8.05 (transient fallback) | 0.54 | 0.98 | missed |
 | cmrr (stretch), 16 samples at tt | at least 80 dB | 58.6 (least) | | | missed |
 | IA alone, gain at 10 Hz (extracted) | 33.5 to 34.5 dB | 33.91 | 33.83 | 33.52 | met |
 | IA core area | reported | 99,079 um2 | | | |
