@@ -226,7 +226,7 @@ def replay(events_path, offsets, count, start, stop):
     return parse_replay(run.stdout, offsets, count)
 
 
-def phases(time, record, vdd, start, stop, cosim_edges, folder, record_delay=RECORD_DELAY):
+def phases(time, record, vdd, start, stop, cosim_edges, folder):
     """Whether each phase has a false REQ, and how many of the five do.
 
     cosim_edges are the co-simulation's own REQ rising edges. The replay is exact up to the
@@ -241,7 +241,7 @@ def phases(time, record, vdd, start, stop, cosim_edges, folder, record_delay=REC
     changes = digitise(time, record, vdd / 2)
     events_path = os.path.join(folder, EVENTS_FILE)
     count = write_events(events_path, changes)
-    copies = clock_offsets(record_delay)
+    copies = clock_offsets(RECORD_DELAY)
     edges = sorted(t for t in cosim_edges if start <= t <= stop)
     horizon = edges[0] if edges else stop
     counts = replay(events_path, [offset for _, offset in copies], count, start, horizon)

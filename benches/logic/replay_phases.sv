@@ -7,6 +7,8 @@ module replay_phases;
 
   logic rst_n = 1'b0, cal = 1'b0, cmp_hi = 1'b0, cmp_lo = 1'b0;
   longint start_ps, stop_ps;
+  longint offset_ps[COPIES];
+  int requests[COPIES];
 
   // window
   initial begin
@@ -19,16 +21,16 @@ module replay_phases;
     logic clk = 1'b0;
     logic [4:0] code_hi, code_lo;
     logic fe_rst, req, dir, sat;
-    longint offset_ps;
-    int requests = 0;
+    longint offset;
 
     lc_ctrl control (.*);
 
     initial begin
-      if (!$value$plusargs($sformatf("phase%0d=%%d", i), offset_ps))
+      if (!$value$plusargs($sformatf("phase%0d=%%d", i), offset))
         $fatal(1, "no +phase%0d=", i);
-      if (offset_ps < 0) $fatal(1, "phase%0d is negative", i);
-      #(offset_ps / 1000.0);
+      if (offset < 0) $fatal(1, "phase%0d is negative", i);
+      offset_ps[i] = offset;
+      #(offset / 1000.0);
       forever begin
         clk = 1'b1;
         #(PERIOD / 2);
@@ -38,7 +40,7 @@ module replay_phases;
     end
 
     always @(posedge req) begin
-      if ($realtime * 1000.0 >= start_ps && $realtime * 1000.0 <= stop_ps) requests++;
+      if ($realtime * 1000.0 >= start_ps && $realtime * 1000.0 <= stop_ps) requests[i]++;
     end
   end
 
@@ -78,12 +80,7 @@ module replay_phases;
     else #0.001;
 
     $display("events %0d", count);
-    $display("phase %0d requests %0d", copy[0].offset_ps, copy[0].requests);
-    $display("phase %0d requests %0d", copy[1].offset_ps, copy[1].requests);
-    $display("phase %0d requests %0d", copy[2].offset_ps, copy[2].requests);
-    $display("phase %0d requests %0d", copy[3].offset_ps, copy[3].requests);
-    $display("phase %0d requests %0d", copy[4].offset_ps, copy[4].requests);
-    $display("phase %0d requests %0d", copy[5].offset_ps, copy[5].requests);
+    for (int i = 0; i < COPIES; i++) $display("phase %0d requests %0d", offset_ps[i], requests[i]);
     $finish(0);
   end
 
