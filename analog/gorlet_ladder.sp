@@ -8,7 +8,7 @@ xmnd nb nb vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * centring source into l31
 xrtop vdda st vss rhigh w=1u l=300u $ degeneration, lowers the loop gain
-xmtop l31 gp st st sg13_lv_pmos w=4u l=2u ng=2 as=1.36p ad=0.68p ps=9.36u pd=4.68u $ weak inversion for headroom at ss
+xmtop l31 gp st st sg13_lv_pmos w=8u l=1u ng=2 as=2.72p ad=1.36p ps=17.36u pd=8.68u $ wide, so gp sits near d2a at every corner
 xrz gp gz vss rhigh w=0.5u l=600u $ zero for the ladder pole
 xcgp gz vdda cap_cmim w=40u l=40u
 
@@ -82,8 +82,12 @@ xm1d gn d1a vdda vdda sg13_lv_pmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68
 xm1t s1 nb vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * centring amplifier
-xm2a d2a l16 s2 vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
-xm2b gp vcm s2 vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+* Each input is a self-cascode, because a lone NMOS has a gain of only about 25 at 70 C and L16
+* would follow the few tens of mV between d2a and gp.
+xm2a d2a l16 c2a vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+xm2a2 c2a l16 s2 vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u $ narrow, lowers s2
+xm2b gp vcm c2b vss sg13_lv_nmos w=16u l=8u ng=2 as=5.44p ad=2.72p ps=33.36u pd=16.68u
+xm2b2 c2b vcm s2 vss sg13_lv_nmos w=2u l=8u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm2c d2a d2a vdda vdda sg13_lv_pmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm2d gp d2a vdda vdda sg13_lv_pmos w=2u l=40u as=0.68p ad=0.68p ps=4.68u pd=4.68u
 xm2t s2 nb vss vss sg13_lv_nmos w=2u l=20u as=0.68p ad=0.68p ps=4.68u pd=4.68u

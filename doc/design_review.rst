@@ -166,3 +166,9 @@ entry says so and the item stands in the pending list.
      - Loads of 8 um by 80 um (eight 10 um devices in series): their input-referred flicker
        falls with the square of their length.
      - noise row at every corner (pending: the chain's operating point).
+   * - S5
+     - Trimmed at 27 C and 1.2 V, L16 fell up to 4.6 mV further below VCM at 1.08 V and 70 C:
+       4.69 mV threshold error at ss.
+     - serious
+     - Self-cascode centring pair and a wider top source.
+     - row ``threshold_low_supply_hot``.

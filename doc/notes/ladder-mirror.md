@@ -30,5 +30,5 @@ holds both drains equal and brings vr within 0.4 mV of vdiv at tt, ss and ff.
 
 The centring loop first oscillated near 85 kHz, because the amplifier output and the string
 capacitance form two integrators. A series rhigh resistor (about 1.8 MOhm) with the compensation
-capacitor adds a zero. A 20 nA, 1 us current step into L16 now settles within about 10 us with
-roughly 45 % undershoot, so the phase margin is moderate and has not been measured as a loop gain.
+capacitor adds a zero. The loop's phase margin and step response are given in the note on the
+ladder centre at low supply and high temperature.
