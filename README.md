@@ -67,13 +67,13 @@ to these figures yet.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
-| noise, 0.5 to 150 Hz | at most 3 uVrms | 3.15 | 3.00 | 3.91 | pending |
+| noise, 0.5 to 150 Hz, no electrode offset | at most 3 uVrms | 3.15 | 3.00 | 3.91 | pending, fails at every corner with 300 mV offset |
 | va_noise | at most 2.5 mVrms | 2.91 | 2.60 | 3.20 | pending |
 | zin, 50 Hz, reset open | at least 500 MOhm | 24,162 | 28,669 | 9,966 | met |
 | gain, 10 Hz, PGA at 12 | 54.56 to 56.56 dB | 55.23 | 55.19 | 54.50 | pending |
 | psrr, 50 Hz | at least 60 dB | 76.3 | 51.0 | 86.6 | pending |
 | psrr_mismatch, 4 samples at tt | at least 60 dB | 74.9 (least) | | | met |
-| stability_ia | at least 60 deg | 95.4 | 37.6 | 96.1 | pending |
+| stability_ia | at least 60 deg | 95.4 (reset open) | 37.6 | 96.1 (reset open) | pending, met with reset open; in reset the differential loop at the 0.45 V pin fails at tt, ss and ff |
 | stability_pga | at least 60 deg | 86.7 | 79.7 | 87.7 | met |
 | stability_shield | at least 60 deg | 131.3 | 127.6 | 138.1 | met |
 | r1_floor, r1_ceiling | 0.1 to 0.45 pS | 0.45 to 0.90 at 0 C with the offset reversed; -41,397 (0 C) and up to 19,477 (70 C) from transient fallbacks | 0.32 to 8.5 | 0.47 to 1.7 | pending |

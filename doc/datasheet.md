@@ -67,9 +67,10 @@ held at every supply and temperature afterwards.
 1. Hold rst_n high and the clock running, and raise cal. Both tap codes go to 16, each
    comparator compares L16 with VCM, REQ follows the synchronised cmp_hi and DIR the synchronised
    cmp_lo.
-2. Set trim_hi and trim_lo to 0 and note REQ and DIR.
-3. Step both codes up by one every 30 us (three clock periods) and read REQ and DIR before each
-   step.
+2. Set trim_hi and trim_lo to 0, wait 40 us, and note REQ and DIR.
+3. Step both codes up by one every 40 us (four clock periods) and read REQ and DIR just before
+   each step. REQ and DIR follow each comparator three clock edges late, so shorter steps are
+   read one code late at some phases to the clock.
 4. For each comparator keep the first code at which its output differs from its output at code
    0. An output that is already flipped at code 0 keeps code 0, and one that never flips keeps
    code 15.
@@ -78,37 +79,11 @@ held at every supply and temperature afterwards.
 
 In cal mode each comparator adds half a trim step, so the first flipping code leaves at most half
 a step of error. The trim bench runs this procedure on each of 16 fixed-seed mismatch samples,
-then ramps va through L0, L8, L16, L24 and L31 at the corner with the codes held and reports the threshold
-error before and after trim and each comparator's trim span.
+reading the comparator outputs themselves with 30 us steps. It then holds the codes, ramps va
+through L0, L8, L16, L24 and L31 at the corner, and also at 1.08 V and 70 C, and reports the
+threshold error before and after trim and each comparator's trim span.
 
 ## Characteristics
 
-The figures below are from the schematic at the typical corner (tt, 1.2 V, 27 C) unless the
-table says otherwise. Each names the bench that printed it. No block is drawn yet, so no figure
-comes from an extracted layout.
-
-| Row | Figure | Limit | tt (other corners), schematic | Bench | Status |
-|---|---|---|---|---|---|
-| noise | input-referred noise, 0.5 to 150 Hz | at most 3 uVrms | no figure | noise | pending: the operating point with reset open does not converge, so .noise has no bias point |
-| zin | input impedance at 50 Hz, 300 mV offset | at least 500 MOhm | 10,853 MOhm (ss 999, ff 10,498) | zin | met |
-| gain | gain at 10 Hz, PGA at 12 | 54.56 to 56.56 dB | 55.41 dB | gain | met at tt; pending: no figure at ss and ff |
-| psrr | input-referred PSRR at 50 Hz | at least 60 dB | 63.0 dB | psrr | met at tt; pending: no figure at ss and ff |
-| ripple | false REQ in 2 ms with 50 mVpp supply ripple | 0 | 11 | ripple | pending: va walks out of its window with the transient drift of the IA outputs, so the count is not a ripple figure |
-| threshold | threshold error after trim, 16 samples | at most 4 mV | 2.94 mV (ss 2.81, ff 5.1) | trim | pending: 4 of 16 samples above 4 mV at ff |
-| supply | analog supply current | at most 13 uA | 6.25 uA | idd | met |
-| track_typical | tracking error on the steep segment | at most 2 LSB | 1.81 LSB | main | met |
-| track | the same at every corner | at most 2 LSB | 1.81 LSB (ss 1.74, ff 1.83) | main | met |
-| crossings | levels crossed each way | at least 8 | 5 (ss 6, ff 6) | main | pending: the transient drift of the IA outputs costs levels of the upswing |
-| stability_ia | IA loop phase margin | at least 60 deg | 87.0 deg (ss 80.0, ff 63.5) | stab | met; the bench reads about 10 deg above a series break |
-| stability_pga | PGA loop phase margin | at least 60 deg | 83.4 deg (ss 1.2, ff 85.2) | stab | pending at ss |
-| stability_shield | shield follower phase margin | at least 60 deg | 131.3 deg | stab | met |
-| startup | comparator start-up | at most 50 us | 37.5 us (ss 28.7, ff 25.8) | startup | met |
-| lsb | ladder step | 14.7 to 15.3 mV | 15.00 mV (ss 14.99, ff 14.98) | main | met |
-| cmp_delay_l0, cmp_delay_l31 | comparator delay, 5 mV overdrive, supply 25 mV low | at most 2 us | 1.38 and 0.81 us (ss 1.98 and 1.08) | delay | met |
-| trim_span_hi, trim_span_lo | trim reach, 16 samples | at least 20 mV | 21.6 and 21.6 mV (ss 19.5, ff 23.7) | trim | pending at ss |
-| chain_startup | va settled after power-up | at most 640 us | no figure | startup | pending: va leaves VCM after release with the transient drift of the IA outputs |
-| va_noise | whole-band noise at va | at most 2.5 mVrms | no figure | noise | pending, as noise |
-| psrr_mismatch | PSRR over 4 mismatch samples | at least 60 dB | 62.3 dB (sample 1 no figure) | psrr | pending |
-| cmrr (stretch) | CMRR at 50 Hz, 16 samples | at least 80 dB | 47.5 dB | cmrr | missed: the IA's common-mode gain is 3.9, not 1 |
-| logic_bench, logic_reset | Icarus benches of lc_ctrl | 0 failures, 0 unknown outputs | 0 and 0 | logic, reset | met |
-| model, setup_slack, hold_slack, route | model and flow rows |  | not built |  | pending |
+The measured characteristics, each with the run and the view that it comes from, are given in the
+Results section of the Gorlet README.

@@ -30,8 +30,9 @@ From `signoff run signoff/gorlet.toml` at 1a7d460, schematic.
 | Shield, 10 nF electrode | 131.3 deg | 127.6 deg | 138.1 deg |
 
 The IA's 37.2 deg at ss is the differential loop in reset at the 0.45 V pin, where the thick-oxide
-reset switch is 2.3 MOhm and C1 bypasses it into C1 + 2 Cg. Every other state has more than 68
-deg at every corner in scratch runs of the same double injection on the IA alone.
+reset switch is 2.3 MOhm and C1 bypasses it into C1 + 2 Cg. That loop fails the 60 deg row at
+every corner: at tt and ff the bench's least of eight is the margin with reset open, and the IA's
+tt and ff figures above stand for reset open only.
 
 ## Failures and fixes
 
