@@ -174,7 +174,7 @@ entry says so and the item stands in the pending list.
      - row ``threshold_low_supply_hot``.
    * - S6
      - The stab bench's least of eight at tt and ff is the margin with reset open; in reset the
-       differential loop at the 0.45 V pin has about 40 deg at tt.
+       differential loop at the 0.45 V pin fails the 60 deg row at tt and ff too.
      - serious
      - None yet; documents give tt and ff as reset open.
      - ``stability_ia`` (pending).
