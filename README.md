@@ -47,23 +47,22 @@ project is not signed off yet, and what is still open stands in `signoff/pending
     make main     # the whole chain on the steep ECG segment at the typical corner
 
 `make signoff` runs `signoff run signoff/gorlet.toml`, every bench at every corner, which is what
-CI (`.ci/run`) does after `make test`. On a clean clone of 87ab13b on 8 cores CI took 44 minutes
-and 18,267 core-seconds, ending with SIGNOFF OPEN for gorlet, every failing row standing in the
-pending list, and SIGNOFF PASS for gorlet_ia. The core-seconds went to trim (7,545, 16 samples at
-three corners), ripple (2,910), main (2,067), cmrr (1,808), idd (961), psrr (736), stab (712),
-gain (331), noise (228), delay (201, and 188 for its planted fault), hp (114), startup (112), r1
-(108) and zin (62). That is over the aim of 30 minutes and 3 core-hours, and the pending list
-tracks it.
+CI (`.ci/run`) does after `make test`. On a clean clone of a0244f9 on 8 cores CI took 58 minutes
+(3,486 s) and about 24,700 core-seconds, ending with SIGNOFF OPEN for gorlet, every failing row
+standing in the pending list, and SIGNOFF PASS for gorlet_ia. The core-seconds went to trim
+(13,354: 16 samples at three corners, 6,831 at the corners themselves and 6,523 at 1.08 V and
+70 C), ripple (2,809), main (2,176), cmrr (1,986), idd (1,035), psrr (940), stab (699), gain
+(363), noise (246), delay (244), r1 (159), startup (124), hp (91) and zin (77), and 76 s of wall
+time to the planted faults. That is over the aim of 30 minutes and 3 core-hours, and the pending
+list tracks it.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of 87ab13b (`signoff run signoff/gorlet.toml`), at tt
+Figures from `.ci/run` on a clean clone of a0244f9 (`signoff run signoff/gorlet.toml`), at tt
 (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives), with the IA
-extracted from its layout and the other blocks on the schematic. The ripple_phases row counts the
-phases with a false REQ as f49aeb7 does, replayed on that run's ripple records. Where only the
-worst figure of a row is given, it stands in the column of its corner. Rows marked pending stand
-in `signoff/pending` with their reason. The datasheet (`doc/datasheet.md`) has not been brought up
-to these figures yet.
+extracted from its layout and the other blocks on the schematic. Where only the worst figure of a
+row is given, it stands in the column of its corner. Rows marked pending stand in
+`signoff/pending` with their reason.
 
 | Row | Limit | tt | ss | ff | Status |
 |---|---|---|---|---|---|
@@ -78,17 +77,18 @@ to these figures yet.
 | stability_shield | at least 60 deg | 131.3 | 127.6 | 138.1 | met |
 | r1_floor, r1_ceiling | 0.1 to 0.45 pS | 0.45 to 0.90 at 0 C with the offset reversed; -41,397 (0 C) and up to 19,477 (70 C) from transient fallbacks | 0.32 to 8.5 | 0.47 to 1.7 | pending |
 | supply | at most 13 uA | 6.21 | | | met |
-| track_typical, track | at most 2 LSB | 1.62 | 1.62 | 1.57 | met |
+| track_typical, track | at most 2 LSB | 1.62 | 1.61 | 1.58 | met |
 | crossings | at least 8 | 9 | 9 | 9 | met |
-| threshold, 16 samples, worst | at most 4 mV | 2.39 | | | met |
-| trim_span_hi/lo, 16 samples, least | at least 20 mV | | 21.71/21.81 | | met |
-| cmp_delay_l0/l31, worst | at most 2 us | | 1.75/1.17 | | met |
-| startup | at most 50 us | 23.3 | 29.4 | 18.9 | met |
+| threshold, 16 samples, worst | at most 4 mV | 2.17 | 2.40 | 2.89 | met |
+| threshold_low_supply_hot, 1.08 V and 70 C, codes from 27 C and 1.2 V, 16 samples, worst | at most 4 mV | 2.78 | 2.73 | 2.88 | met |
+| trim_span_hi/lo, 16 samples, least | at least 20 mV | | 21.96/22.03 | | met |
+| cmp_delay_l0/l31, worst | at most 2 us | | 1.76/1.16 | | met |
+| startup | at most 50 us | 22.5 | 29.1 | 17.0 | met |
 | chain_startup | at most 640 us | 73 | 125 | none | pending |
 | ripple, in phase with the clock | no REQ | 0 | 1 | 0 | pending |
 | ripple_phases, phases with a false REQ | none of 5 | 0 | 3 | 1 | pending |
 | lsb | 14.7 to 15.3 mV | 15.00 | 14.99 | 14.98 | met |
-| low_corner (stretch), 70 C | at most 0.5 Hz | 8.05 (transient fallback) | 0.54 | 0.98 | missed |
+| low_corner (stretch), 70 C | at most 0.5 Hz | 7.87 (transient fallback) | 0.54 | 0.98 | missed |
 | cmrr (stretch), 16 samples at tt | at least 80 dB | 58.6 (least) | | | missed |
 | IA alone, gain at 10 Hz (extracted) | 33.5 to 34.5 dB | 33.91 | 33.83 | 33.52 | met |
 | IA core area | reported | 99,079 um2 | | | |
@@ -101,5 +101,5 @@ traced further.
 The IA's loop gain is read by double injection at a probe that the stab bench puts between each OTA
 output (iap, ian) and the sense pin of its feedback network (iap_sense, ian_sense), which
 gorlet_afe joins to the output, with reset held and open, in common and differential mode; the figure is the
-least of the eight margins. The noise bench prints each device's share of the input noise in its
+least of the eight margins, which at tt and ff is a margin with reset open. The noise bench prints each device's share of the input noise in its
 log.
