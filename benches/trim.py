@@ -285,11 +285,14 @@ def trim(folder, header, netlist, vcm):
     return first_flip(high), first_flip(low), fingerprint(record, START - 1e-6)
 
 
-def ramp_plan(code_hi, code_lo, windows):
-    """(label, tap, trim_hi, trim_lo, centre, half-width) of each ramp, in the order run."""
+def ramp_plan(code_hi, code_lo, windows, held=False):
+    """(label, tap, trim_hi, trim_lo, centre, half-width) of each ramp, in the order run.
+
+    With held, only the ramps with the trimmed codes."""
     plan = [("after", tap, code_hi, code_lo) for tap in TAPS]
-    plan += [("before", tap, MID_CODE, MID_CODE) for tap in TAPS]
-    plan += [(f"code{code}", 16, code, code) for code in (0, 7, 15)]
+    if not held:
+        plan += [("before", tap, MID_CODE, MID_CODE) for tap in TAPS]
+        plan += [(f"code{code}", 16, code, code) for code in (0, 7, 15)]
     return [(*entry, *windows[entry[0]]) for entry in plan]
 
 
@@ -326,25 +329,27 @@ def ramps(folder, header, netlist, vcm, vdd, plan, name):
     return flips, fingerprint(record, START - 1e-6)
 
 
-def thresholds(folder, header, netlist, vcm, vdd, code_hi, code_lo):
+def thresholds(folder, header, netlist, vcm, vdd, code_hi, code_lo, held=False):
     """Flip points over the narrow windows, or over the wide ones when one falls outside."""
     try:
         return ramps(folder, header, netlist, vcm, vdd,
-                     ramp_plan(code_hi, code_lo, NARROW_WINDOWS), "ramps")
+                     ramp_plan(code_hi, code_lo, NARROW_WINDOWS, held), "ramps")
     except OutsideWindow as error:
         print(f"trim: {error} in the narrow windows, ramps rerun over the wide ones",
               file=sys.stderr)
     return ramps(folder, header, netlist, vcm, vdd,
-                 ramp_plan(code_hi, code_lo, WIDE_WINDOWS), "ramps_wide")
+                 ramp_plan(code_hi, code_lo, WIDE_WINDOWS, held), "ramps_wide")
 
 
-def figures(flips, vcm, code_hi, code_lo):
-    """The printed figures, in mV, from the flip points."""
+def figures(flips, vcm, code_hi, code_lo, held=False):
+    """The printed figures, in mV, from the flip points; with held, the error after trim alone."""
     def errors(label):
         return [flips[(side, label, tap)] - level(tap, vcm) for side in ("hi", "lo") for tap in TAPS]
 
-    result = {"err_after_mv": 1e3 * worst(errors("after")),
-              "err_before_mv": 1e3 * worst(errors("before"))}
+    result = {"err_after_mv": 1e3 * worst(errors("after"))}
+    if held:
+        return {**result, "code_hi": code_hi, "code_lo": code_lo}
+    result["err_before_mv"] = 1e3 * worst(errors("before"))
     for side in ("hi", "lo"):
         reach = span(flips[(side, "code0", 16)], flips[(side, "code7", 16)],
                      flips[(side, "before", 16)], flips[(side, "code15", 16)])
@@ -364,16 +369,24 @@ def environment():
             float(os.environ["SIGNOFF_VCM"]))
 
 
+def arguments(argv):
+    """True for --held: only the threshold after trim is measured at the corner."""
+    if argv not in ([], ["--held"]):
+        raise MeasurementError(f"unknown arguments {' '.join(argv)}")
+    return bool(argv)
+
+
 def main():
+    held = arguments(sys.argv[1:])
     folder, header, netlist, vdd, vcm = environment()
     trim_header = folder / "header_trim.spice"
     trim_header.write_text(header_at(header.read_text(), TRIM_TEMP, TRIM_VDD))
     code_hi, code_lo, before = trim(folder, trim_header, netlist, vcm)
-    flips, after = thresholds(folder, header, netlist, vcm, vdd, code_hi, code_lo)
+    flips, after = thresholds(folder, header, netlist, vcm, vdd, code_hi, code_lo, held)
     if abs(after / before - 1) > FINGERPRINT_TOLERANCE:
         raise MeasurementError(f"the corner run drew other mismatch than the trim run "
                                f"({before:.6f} against {after:.6f})")
-    for name, value in figures(flips, vcm, code_hi, code_lo).items():
+    for name, value in figures(flips, vcm, code_hi, code_lo, held).items():
         print(f"{name} = {value:.4g}" if isinstance(value, float) else f"{name} = {value}")
 
 

@@ -221,3 +221,41 @@ def test_thresholds_keep_other_failures(monkeypatch):
     monkeypatch.setattr(trim, "ramps", fake_ramps)
     with pytest.raises(trim.MeasurementError):
         trim.thresholds(None, None, None, 0.6, 1.2, 7, 8)
+
+
+def test_held_plan_has_only_the_trimmed_codes():
+    plan = trim.ramp_plan(6, 9, trim.NARROW_WINDOWS, held=True)
+    assert [entry[:4] for entry in plan] == [("after", tap, 6, 9) for tap in trim.TAPS]
+    assert len(trim.ramp_plan(6, 9, trim.NARROW_WINDOWS)) == 2 * len(trim.TAPS) + 3
+
+
+def test_held_figures_give_the_error_after_trim_alone():
+    vcm = 0.6
+    flips = {(side, "after", tap): trim.level(tap, vcm) for side in ("hi", "lo") for tap in trim.TAPS}
+    flips[("hi", "after", 16)] -= 2.2e-3
+    flips[("lo", "after", 0)] += 1.1e-3
+    result = trim.figures(flips, vcm, 8, 6, held=True)
+    assert result == {"err_after_mv": pytest.approx(2.2), "code_hi": 8, "code_lo": 6}
+
+
+def test_held_thresholds_ask_for_the_held_plan(monkeypatch):
+    plans = []
+
+    def fake_ramps(folder, header, netlist, vcm, vdd, plan, name):
+        plans.append([entry[0] for entry in plan])
+        return {}, 1.0
+
+    monkeypatch.setattr(trim, "ramps", fake_ramps)
+    trim.thresholds(None, None, None, 0.6, 1.08, 7, 8, held=True)
+    assert plans == [["after"] * len(trim.TAPS)]
+
+
+@pytest.mark.parametrize("argv, held", [([], False), (["--held"], True)])
+def test_arguments(argv, held):
+    assert trim.arguments(argv) is held
+
+
+@pytest.mark.parametrize("argv", [["--hold"], ["--held", "--held"], ["held"]])
+def test_unknown_arguments_fail(argv):
+    with pytest.raises(trim.MeasurementError):
+        trim.arguments(argv)
