@@ -80,8 +80,9 @@ held at every supply and temperature afterwards.
 In cal mode each comparator adds half a trim step, so the first flipping code leaves at most half
 a step of error. The trim bench runs this procedure on each of 16 fixed-seed mismatch samples,
 reading the comparator outputs themselves with 30 us steps. It then holds the codes, ramps va
-through L0, L8, L16, L24 and L31 at the corner, and also at 1.08 V and 70 C, and reports the
-threshold error before and after trim and each comparator's trim span.
+through L0, L8, L16, L24 and L31 at the corner, and reports the threshold error before and after
+trim and each comparator's trim span. The same trim is also followed by ramps at 1.08 V and 70 C
+with the codes held, which report the threshold error after trim.
 
 ## Characteristics
 
