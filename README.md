@@ -47,18 +47,18 @@ project is not signed off yet, and what is still open stands in `signoff/pending
     make main     # the whole chain on the steep ECG segment at the typical corner
 
 `make signoff` runs `signoff run signoff/gorlet.toml`, every bench at every corner, which is what
-CI (`.ci/run`) does after `make test`. On a clean clone of a0244f9 on 8 cores CI took 58 minutes
-(3,486 s) and about 24,700 core-seconds, ending with SIGNOFF OPEN for gorlet, every failing row
-standing in the pending list, and SIGNOFF PASS for gorlet_ia. The core-seconds went to trim
-(13,354: 16 samples at three corners, 6,831 at the corners themselves and 6,523 at 1.08 V and
-70 C), ripple (2,809), main (2,176), cmrr (1,986), idd (1,035), psrr (940), stab (699), gain
-(363), noise (246), delay (244), r1 (159), startup (124), hp (91) and zin (77), and 76 s of wall
-time to the planted faults. That is over the aim of 30 minutes and 3 core-hours, and the pending
-list tracks it.
+CI (`.ci/run`) does after `make test`. On a clean clone of eb89604 on 8 cores CI took 60 minutes
+(3,625 s) and about 25,800 core-seconds, ending with SIGNOFF OPEN for gorlet, every failing row
+standing in the pending list, and SIGNOFF PASS for gorlet_ia. The bench runs took 23,751
+core-seconds: trim (8,674, 16 samples at three corners), trim_held (4,110, the same samples at
+1.08 V and 70 C), main (2,684), cmrr (2,325), ripple (1,505), idd (1,156), psrr (973), stab (924),
+gain (391), delay (283), noise (250), r1 (148), startup (132), hp (123) and zin (73). A run costs
+about twice its time alone when eight share the machine, so these shares move between runs.
+That is over the aim of 30 minutes and 3 core-hours, and the pending list tracks it.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of a0244f9 (`signoff run signoff/gorlet.toml`), at tt
+Figures from `.ci/run` on a clean clone of eb89604 (`signoff run signoff/gorlet.toml`), at tt
 (1.2 V, 27 C), ss (1.08 V, 0 C, wcs passives) and ff (1.32 V, 70 C, bcs passives), with the IA
 extracted from its layout and the other blocks on the schematic. Where only the worst figure of a
 row is given, it stands in the column of its corner. Rows marked pending stand in
